@@ -1,0 +1,70 @@
+* Steady-state measures of the whole circuit
+
+.control
+set num_threads=1
+save v(ac_p) v(ac_n) v(lx) v(vrect) v(xdut.gp) v(xdut.vhi) v(vss) v(ps_p) v(ps_n) v(xdut.ramp) v(amplitude) v(v2) i(vsense_i2) v(load) v(pin) v(pout) v(duty) v(peak) v(vd) i(vsense_vdd) v(xdut.gn) v(threshold) v(duty_target) v(vpeak_target)
+run
+
+* Take the final ten V2 periods and the ten before them
+let tend = time[length(time)-1]
+let t1 = tend - 20u
+let t0 = tend - 40u
+meas tran vout_last avg v(load) from=$&t1 to=$&tend
+meas tran vout_prev avg v(load) from=$&t0 to=$&t1
+meas tran pin_w avg v(pin) from=$&t1 to=$&tend
+meas tran pout_w avg v(pout) from=$&t1 to=$&tend
+meas tran v2_rms rms v(v2) from=$&t1 to=$&tend
+meas tran i2_rms rms i(vsense_i2) from=$&t1 to=$&tend
+meas tran duty_mean avg v(duty) from=$&t1 to=$&tend
+meas tran vpeak_mean avg v(peak) from=$&t1 to=$&tend
+meas tran vd_mean avg v(vd) from=$&t1 to=$&tend
+meas tran ivdd_mean avg i(vsense_vdd) from=$&t1 to=$&tend
+
+* Count MN pulses in the final window
+let inside = time ge t1
+let on = (v(xdut.gn) gt v(threshold)) * inside
+let points = length(on)
+let steps = on[1,points-1] - on[0,points-2]
+let pwm_cycles = mean(steps gt 0.5) * length(steps)
+
+* Check the operating point
+let duty_target = v(duty_target)[0]
+let vpeak_target = v(vpeak_target)[0]
+let drift_pct = (vout_last - vout_prev) / vout_prev * 100
+let duty = duty_mean
+let vd = vd_mean
+let vpeak = vpeak_mean
+echo "duty = $&duty"
+echo "vd = $&vd"
+echo "vpeak = $&vpeak"
+echo "vout_v = $&vout_last"
+echo "drift_pct = $&drift_pct"
+let settled = 1
+if abs(duty - duty_target) > 0.005
+  let settled = 0
+  echo "note: duty is off its target, no figure printed"
+end
+if abs(vpeak / vpeak_target - 1) > 0.01
+  let settled = 0
+  echo "note: vpeak is off its target, no figure printed"
+end
+if abs(drift_pct) > 0.25
+  let settled = 0
+  echo "note: vout has not settled, no figure printed"
+end
+
+* Print the figures of a settled run
+if settled > 0.5
+  let pf = pin_w / (v2_rms * i2_rms)
+  let pout_mw = pout_w * 1000
+  let pce_pct = pout_w / pin_w * 100
+  let m = vout_last / vpeak
+  let iq_ua = ivdd_mean * 1e6
+  echo "pf = $&pf"
+  echo "pout_mw = $&pout_mw"
+  echo "pce_pct = $&pce_pct"
+  echo "m = $&m"
+  echo "iq_ua = $&iq_ua"
+  echo "pwm_cycles = $&pwm_cycles"
+end
+.endc

@@ -1,0 +1,118 @@
+* Bridge rectifier testbench
+
+.include spice/bias.spice
+.include spice/bridge.spice
+
+* Supplies and bias
+* The bridge has its own supply source so that its current is measured alone.
+Vsupply vddsrc 0 {vdd}
+Rsupply vddsrc vdd 1
+Vbiassupply biassrc 0 {vdd}
+Rbiassupply biassrc vddbias 1
+Ibias vddbias vbn 10u
+Rbias vddbias vbn 10meg
+Xbias vbn vbp vddbias 0 bias
+
+* Resonator voltage, floating so that the bridge sets the common mode
+Vres srcp srcn sin(0 {vpeak} 500k)
+Rresp srcp ac_p 0.25
+Rresn srcn ac_n 0.25
+Rleak srcn 0 100meg
+
+* CCM load that follows |V2|, 150 mA at the peak plus 10 mA
+Vsense rect vrect 0
+Cdecouple vrect 0 1n
+Bload vrect 0 i = 10m + 150m * abs(v(srcp, srcn)) / {vpeak}
+
+Xbridge ac_p ac_n rect vdd vbn 0 bridge
+
+.save v(ac_p) v(ac_n) v(vrect) i(vsense) i(vsupply)
++ @q.xbridge.xqp.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic] @q.xbridge.xqn.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]
++ @q.xbridge.xqp.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xbridge.xqn.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
++ @m.xbridge.xmnp.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbridge.xmnn.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xbridge.xmpp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbridge.xmpn.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xbridge.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+.control
+set num_threads=1
+
+* Run eight cycles from power-up
+* The last two cycles give the settled figures. The gates start from the operating point,
+* as in a whole-circuit run, so the earlier cycles show how fast the bridge settles.
+echo "bridge: transient, 8 cycles"
+tran 1n 16u
+linearize
+
+* Name the waveforms
+let vp = v(ac_p)
+let vn = v(ac_n)
+let v2abs = abs(vp - vn)
+let iout = i(vsense)
+let vlow = vp * (vp lt vn) + vn * (vn le vp)
+let inp = abs(@m.xbridge.xmnp.msky130_fd_pr__nfet_g5v0d10v5[id])
+let inn = abs(@m.xbridge.xmnn.msky130_fd_pr__nfet_g5v0d10v5[id])
+let ipp = abs(@m.xbridge.xmpp.msky130_fd_pr__pfet_g5v0d10v5[id])
+let ipn = abs(@m.xbridge.xmpn.msky130_fd_pr__pfet_g5v0d10v5[id])
+let ifw = abs(@m.xbridge.xmf.msky130_fd_pr__nfet_g5v0d10v5[id])
+let icp = @q.xbridge.xqp.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]
+let icn = @q.xbridge.xqn.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]
+let iep = abs(@q.xbridge.xqp.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie])
+let ien = abs(@q.xbridge.xqn.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie])
+
+* Weighted resistance of each cycle
+let points = 2000
+let cycles = floor(length(time) / points)
+let rcycle = vector(cycles)
+let k = 0
+while k < cycles
+  let first = k * points
+  let last = first + points - 1
+  let rk = mean(((v2abs - v(vrect)) * iout)[first,last]) / mean((iout * iout)[first,last])
+  let rcycle[k] = rk
+  echo "bridge: cycle $&k, weighted resistance $&rk ohm"
+  let k = k + 1
+end
+
+* Measure over the last two cycles
+let first = (cycles - 2) * points
+let last = cycles * points - 1
+let r_weighted_ohm = mean(((v2abs - v(vrect)) * iout)[first,last]) / mean((iout * iout)[first,last])
+echo "r_weighted_ohm = $&r_weighted_ohm"
+
+* Count the cycles until the resistance stays within 5% of its settled value
+let settle_cycles = cycles
+let k = cycles - 1
+while k ge 0
+  let rk = rcycle[k]
+  if abs(rk - r_weighted_ohm) gt 0.05 * r_weighted_ohm
+    break
+  end
+  let settle_cycles = k
+  let k = k - 1
+end
+echo "settle_cycles = $&settle_cycles"
+
+* Measure junction conduction
+* A low terminal below -0.3 V or 1 mA into either PNP emitter counts as junction conduction.
+let body = (vlow lt -0.3) or (iep gt 1m) or (ien gt 1m)
+let body_ns = mean(body[first,last]) * 1000
+let vlow_min_v = vecmin(vlow[first,last])
+echo "body_ns = $&body_ns"
+echo "vlow_min_v = $&vlow_min_v"
+
+* Measure substrate current
+* Take the mean so that the displacement current of the well junction cancels.
+let isub_ma = mean((icp + icn)[first,last]) * 1e3
+echo "isub_ma = $&isub_ma"
+
+* Measure current through the devices that should be off
+let offcurrent = inp * (vp gt vn) + inn * (vn gt vp) + ipp * (vp lt vn) + ipn * (vn lt vp) + ifw * (v(vrect) gt 0)
+let off_leak_ma = mean(offcurrent[first,last]) * 1e3
+echo "off_leak_ma = $&off_leak_ma"
+
+* Measure the bridge current from vdd
+let ivdd_ua = -mean(i(vsupply)[first,last]) * 1e6
+echo "ivdd_ua = $&ivdd_ua"
+.endc
+
+.end
