@@ -11,8 +11,8 @@ Whole rectifier at D = 0.40, RL = 50 ohm
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 
-.param dduty=0.40 rl=50 mstart=1.03
+.param dduty=0.40 rl=50 mstart=1.00
 .include benches/board/whole.spice
 .include benches/board/measure.spice
-.tran 1n 100u 0 10n
+.tran 1n 80u 0 10n
 .end

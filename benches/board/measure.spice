@@ -2,13 +2,19 @@
 
 .control
 set num_threads=1
-save v(ac_p) v(ac_n) v(lx) v(vrect) v(xdut.gp) v(xdut.vhi) v(vss) v(ps_p) v(ps_n) v(xdut.ramp) v(amplitude) v(v2) i(vsense_i2) v(load) v(pin) v(pout) v(duty) v(peak) v(vd) i(vsense_vdd) v(xdut.gn) v(threshold) v(duty_target) v(vpeak_target)
+save v(v2) i(vsense_i2) v(load) v(pin) v(pout) v(duty) v(peak) v(vd) i(vsense_vdd) v(xdut.gn) v(threshold) v(duty_target) v(vpeak_target)
 run
 
 * Take the final ten V2 periods and the ten before them
 let tend = time[length(time)-1]
 let t1 = tend - 20u
 let t0 = tend - 40u
+let settled = 1
+if t0 < 0
+  let settled = 0
+  let t0 = 0
+  echo "note: the run is shorter than two windows, no figure printed"
+end
 meas tran vout_last avg v(load) from=$&t1 to=$&tend
 meas tran vout_prev avg v(load) from=$&t0 to=$&t1
 meas tran pin_w avg v(pin) from=$&t1 to=$&tend
@@ -39,7 +45,6 @@ echo "vd = $&vd"
 echo "vpeak = $&vpeak"
 echo "vout_v = $&vout_last"
 echo "drift_pct = $&drift_pct"
-let settled = 1
 if abs(duty - duty_target) > 0.005
   let settled = 0
   echo "note: duty is off its target, no figure printed"

@@ -6,6 +6,11 @@
 .include benches/board/board.spice
 
 .param lboost=4.7u dcr=0.1
+
+* Tighten the time-step control
+* With the default truncation tolerance the simulator steps over the PWM latch's reset in one
+* 6 ns step and lands on the set state again, which shows as stray pulses of several hundred ns.
+.options trtol=1
 .param duty_gain=5e4 amplitude_gain=4e4 settle_start=15u
 
 * Targets for the bench loops
@@ -52,7 +57,6 @@ Xthreshold threshold threshold 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 
 * Duty trim loop
 * Integrates the error between MN's duty at its threshold and the target into vd, as a bench
 * controller would. It starts after pwm_en so that it does not wind up.
-Bduty duty 0 v=0.5+0.5*tanh((v(xdut.gn)-v(threshold))/0.01)
 Rduty duty duty_filtered 5k
 Cduty duty_filtered 0 1n
 Bvd_loop 0 vd_loop i={duty_gain}*(v(duty_target)-v(duty_filtered))*(time>{settle_start})
@@ -63,7 +67,6 @@ Rvd vd_source vd 1k
 
 * Transmitter amplitude loop
 * Sets the effective peak of V2, pi/2 times its rectified mean, to the corner's vpeak.
-Bpeak peak 0 v=abs(v(ac_p)-v(ac_n))*pi/2
 Rpeak peak peak_filtered 4k
 Cpeak peak_filtered 0 1n
 Bamplitude_loop 0 amplitude i={amplitude_gain}*(v(vpeak_target)-v(peak_filtered))*(time>{settle_start})
@@ -71,7 +74,4 @@ Camplitude_loop amplitude 0 1
 .ic v(amplitude)={vpeak/1.56}
 Btransmitter tx 0 v=v(amplitude)*sin(2*pi*500k*time)
 
-* Power probes
-Bv2 v2 0 v=v(ac_p)-v(ac_n)
-Bpin pin 0 v=(v(ac_p)-v(ac_n))*i(vsense_i2)
-Bpout pout 0 v=v(load)*i(vsense_out)
+.include benches/board/probes.spice

@@ -1,0 +1,45 @@
+# retimedrectifier
+
+CONFIG := signoff/retimedrectifier.toml
+CORES := $(shell nproc)
+CORNER ?= tt
+BLOCK_BENCHES := bridge switches syncblock comparator ramp
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: setup main test measure-tests signoff blocks plots clean
+
+# Install what the benches and tests need
+setup:
+	@bash scripts/setup.sh
+
+# Run the whole rectifier at D = 0.40, RL = 50 ohm
+main: setup
+	signoff sim $(CONFIG) d40_rl50 --corner $(CORNER)
+
+# Run the measure tests, then sign-off on every configuration
+test: setup measure-tests signoff
+
+measure-tests:
+	python3 tests/run_tests.py
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -j $(CORES) || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Run every block bench at every corner and record the figures
+blocks: setup
+	@mkdir -p build/blocks
+	@for bench in $(BLOCK_BENCHES); do \
+	  for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner | tee build/blocks/$$bench.$$corner.txt; \
+	  done; \
+	done
+	python3 scripts/block_table.py build/blocks > doc/block-results.md
+
+clean:
+	rm -rf build

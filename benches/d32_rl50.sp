@@ -1,0 +1,18 @@
+Whole rectifier at D = 0.32, RL = 50 ohm
+
+.include spice/bias.spice
+.include spice/bridge.spice
+.include spice/switches.spice
+.include spice/sync.spice
+.include spice/pwm_comparator.spice
+.include spice/ramp.spice
+.include spice/deadtime.spice
+.include spice/level_shifter.spice
+.include spice/supply_select.spice
+.include spice/gate_driver.spice
+
+.param dduty=0.32 rl=50 mstart=0.87
+.include benches/board/whole.spice
+.include benches/board/measure.spice
+.tran 1n 80u 0 10n
+.end

@@ -1,0 +1,18 @@
+Whole rectifier at D = 0.60, RL = 150 ohm
+
+.include spice/bias.spice
+.include spice/bridge.spice
+.include spice/switches.spice
+.include spice/sync.spice
+.include spice/pwm_comparator.spice
+.include spice/ramp.spice
+.include spice/deadtime.spice
+.include spice/level_shifter.spice
+.include spice/supply_select.spice
+.include spice/gate_driver.spice
+
+.param dduty=0.60 rl=150 mstart=1.45
+.include benches/board/whole.spice
+.include benches/board/measure.spice
+.tran 1n 160u 0 10n
+.end

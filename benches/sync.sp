@@ -1,0 +1,18 @@
+Synchronizer lag in the whole rectifier at D = 0.40, RL = 50 ohm
+
+.include spice/bias.spice
+.include spice/bridge.spice
+.include spice/switches.spice
+.include spice/sync.spice
+.include spice/pwm_comparator.spice
+.include spice/ramp.spice
+.include spice/deadtime.spice
+.include spice/level_shifter.spice
+.include spice/supply_select.spice
+.include spice/gate_driver.spice
+
+.param dduty=0.40 rl=50 mstart=1.00
+.include benches/board/whole.spice
+.include benches/board/lag.spice
+.tran 1n 40u 0 10n
+.end

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation against the specification, the locked
+limits and the PDK's device models, before any circuit was simulated. Each finding below is a
+failing case that was worked through step by step. A second set of cases (rows 12 and 13) came
+from a later reading of the plan. The status column says what the schematic runs show now;
+every figure there names the bench and corner that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Each synchronizer senses one terminal against vss. With 20 to 50 mA still flowing at a
+       V2 crossing, the bridge channels are off near the crossing, the return current flows
+       through a body diode, the low terminal sits at -0.55 to -0.72 V and the edge comes
+       12 to 21 degrees late. A bench without inductor current would not show it.
+     - blocker
+     - L is chosen for near-zero current at the crossings at D = 0.40, RL = 50 ohm. The
+       bridge's low-side gates are threshold-compensated. The sync bench is the whole circuit
+       and takes the largest absolute difference between edge and crossing, so an early edge
+       counts too.
+     - sync bench (lag_deg, low-terminal voltage and crossing current printed)
+     - Met at tt (sync, schematic). Other corners are pending.
+   * - 2
+     - The ramp was discharged only at the ps edge, so every set found it at 0.71 to 0.90 V,
+       above vd and above E1. The latch then never sets, or gives 20 ns pulses.
+     - blocker
+     - The latch reset discharges CC and holds it at zero. The one-shot only sets the latch,
+       with the comparator blanked for the one-shot width.
+     - ramp block bench
+     - Fixed. On-time error 1.4 ns at tt. At ss_cold and ff_hot the slope moves by 16%,
+       which the benches' vd trim absorbs (row 4).
+   * - 3
+     - The bridge was budgeted at 0.5 ohm a device with VGS = VPEAK, but the cross-coupled
+       gates see abs(V2(t)). The conduction-weighted resistance comes out at 1.25 to 2 ohm,
+       so PCE at ss_cold and M(0.6) at tt fall to their limits.
+     - blocker
+     - Budget the conduction-weighted resistance of the pair (0.8 ohm at ss_cold,
+       VPEAK = 2.0 V), widen the devices and threshold-compensate the gates.
+     - bridge block bench, d32_rl50 at ss_cold, d60_rl150 at tt
+     - Open. See the design notes for the two bridge versions.
+   * - 4
+     - The ramp slope is ibias/CC and the MIM moves CC by 12%, so a fixed vd gives D from 0.38
+       to 0.49 over the corners, and a weak stage could pass the M row at a larger D.
+     - major
+     - Each whole-circuit bench trims vd until MN's duty at its threshold is the row's D
+       within 0.005, and prints duty and vd. The comparator delay budget is 30 ns.
+     - d32_rl50, d40_rl50, d60_rl150
+     - Built. A bench that misses the duty window prints no row figure.
+   * - 5
+     - The link is a Thevenin source, not a current source, so setting VTX by rule misses
+       VPEAK by up to 50%. VOUT settles with 30 to 77 us time constants.
+     - major
+     - Each bench sets VPEAK to the corner's value within 1% with an amplitude loop on the
+       transmitter, and prints figures only once mean VOUT changes by at most 0.25% between
+       the last two ten-period windows.
+     - d32_rl50, d40_rl50, d60_rl150
+     - Built.
+   * - 6
+     - MP's drain in its n-well is the emitter of a vertical PNP. With MP held off, about 95%
+       of its body-diode current goes into the substrate, which BSIM returns to the body.
+     - blocker
+     - MP's n-well is switched to max(lx, vout) and the PNP is carried as an estimated
+       parasitic.
+     - switches block bench
+     - Built. lx rises 0.36 to 0.41 V above the well at MP turn-off, above the 0.3 V target.
+       Open.
+   * - 7
+     - MP's shifter and driver ran from vout, which is below every threshold in passive mode
+       at ss_cold.
+     - major
+     - The MP pre-driver and shifter run from max(vout, vdd) through a g5v0d10v5 selector.
+       The output stage pulls up to vout, so MP's gate is still driven at vout = 0.
+     - deadtime bench
+     - Built. The deadtime bench at vout of 0.3, 0.6 and 1.2 V is not run yet.
+   * - 8
+     - Nothing bounds D, so vd = 0.56 V at VPEAK = 3.0 V and RL = 150 ohm drives VOUT to 5.6 V.
+     - major
+     - An output over-voltage comparator blanks MN above 4.8 V, and vd is specified from 0 to
+       0.48 V.
+     - stress run
+     - Not built (pending).
+   * - 9
+     - Passive mode and a reset at full output drive V2 to 4.4 to 5.1 V.
+     - major
+     - A shunt clamp on each AC terminal above about 4.5 V, and the synchronizer input through
+       a g5v0d10v5 series NMOS with its gate at vdd.
+     - reset and start-up runs at ff_hot
+     - Series device built. Clamp not built (pending).
+   * - 10
+     - After a link loss MP stayed on, vout fed back through L and the bridge, and lx went to
+       -0.7 V when MP opened.
+     - major
+     - A missing-edge timer in the ramp ends conduction within two half periods, and a
+       reverse-current comparator turns MP off at zero current.
+     - link-loss run at ff_hot
+     - Not built (pending).
+   * - 11
+     - 14 mV per synchronizer gives 19.8 mV for the pair, so 30 samples of a design on budget
+       fail the 20 mV sigma about 43% of the time.
+     - minor
+     - At most 11.7 mV per synchronizer, with the matched devices sized for it.
+     - trip bench, 30 samples
+     - Met at tt: sigma of trip_diff_mv 2.95 mV (trip, schematic).
+   * - 12
+     - The bridge PMOS devices form the same substrate PNP as MP. Near the end of each half
+       cycle abs(V2) falls below the PMOS threshold while current still flows, so the current
+       would cross the p+/n-well junction, mostly into the substrate, and a netlist without
+       the PNP would still pass.
+     - major
+     - Each bridge PMOS carries a scaled pnp_05v5 as an estimated parasitic, and the
+       high-side gates are threshold-compensated too.
+     - bridge block bench (isub_ma, body_ns)
+     - Modelled. Injection at the crossings remains with the bridge now in use (see the
+       design notes).
+   * - 13
+     - With C2 in series, L2's leakage inductance sits in series with L, so each MN turn-off
+       step appears on V2. V2 is then no sine and M(0.6) falls short of 1.4.
+     - major
+     - C2 is placed across the receiver coil, a parallel resonator that holds V2 sinusoidal.
+       VTX and the Thevenin source were recomputed, and the benches set VPEAK by their
+       amplitude loop.
+     - d60_rl150 at tt; the ideal-switch comparison in the design notes
+     - Fixed on the board model.

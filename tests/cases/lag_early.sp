@@ -1,0 +1,26 @@
+Synchronizer lag with an early edge
+
+* V2 of 2.5 V peak at 500 kHz, split over both terminals
+Vterminal_p ac_p 0 sin(0 1.25 500k)
+Vterminal_n ac_n 0 sin(0 -1.25 500k)
+
+* ps_p 20 ns before each rising crossing, ps_n 30 ns after each falling one
+Vps_p ps_p 0 pulse(0 1.8 {2u-20n-0.5n} 1n 1n 900n 2u)
+Vps_n ps_n 0 pulse(0 1.8 {1u+30n-0.5n} 1n 1n 900n 2u)
+
+* Nodes the measure also reads
+Vsense_i2 ac_p current_out 0
+Rcurrent current_out 0 100
+Vsupply supply 0 1.8
+.subckt stand_in
+Vgate gn 0 0
+.ends stand_in
+Xdut stand_in
+Vduty duty 0 0.4
+Vpeak peak 0 2.5
+Vvd vd 0 0.3
+Bv2 v2 0 v=v(ac_p)-v(ac_n)
+
+.include benches/board/lag.spice
+.tran 1n 20u 0 2n
+.end

@@ -1,0 +1,36 @@
+Steady-state measures with the output still rising
+
+* V2 of 2.5 V peak at 500 kHz, split over both terminals
+Vterminal_p ac_p 0 sin(0 1.25 500k)
+Vterminal_n ac_n 0 sin(0 -1.25 500k)
+
+* i2 of 120 mA peak lagging V2 by acos(0.9)
+Bcurrent 0 current_in i=0.12*sin(2*pi*500k*time-acos(0.9))
+Vsense_i2 current_in current_out 0
+Rcurrent current_out 0 1
+
+* Output rising by about 1% in each window
+Voutput output 0 pwl(0 2.40 60u 2.472)
+Vsense_out output load 0
+Rload load 0 50
+
+* MN gate at 40% duty, 1 MHz, against a 0.7 V threshold
+.subckt stand_in
+Vgate gn 0 pulse(0 1.8 0 1n 1n 399n 1000n)
+Rgate gn 0 1k
+.ends stand_in
+Xdut stand_in
+Vthreshold threshold 0 0.7
+
+* Control pins and targets
+Vvd vd 0 0.3
+Vsupply supply 0 1.8
+Vsense_vdd supply vdd 0
+Rquiescent vdd 0 30k
+Vduty_target duty_target 0 0.40
+Vvpeak_target vpeak_target 0 2.5
+
+.include benches/board/probes.spice
+.include benches/board/measure.spice
+.tran 1n 60u 0 2n
+.end

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Measure tests"""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+# Expected figures of each case: value and tolerance, or None where the figure must be absent
+EXPECTED = {
+    "measure_known": {
+        "pf": (0.900, 0.002), "pout_mw": (120.05, 0.5), "pce_pct": (88.93, 0.3),
+        "m": (0.980, 0.002), "iq_ua": (60.0, 0.5), "pwm_cycles": (20, 0),
+        "duty": (0.400, 0.001), "vpeak": (2.500, 0.005), "vd": (0.300, 0.001),
+        "drift_pct": (0.0, 0.01),
+    },
+    "measure_reverse_power": {"pf": (-0.900, 0.002), "pce_pct": (-88.93, 0.3)},
+    "measure_drifting": {"drift_pct": (0.985, 0.05), "pf": None, "pout_mw": None, "m": None},
+    "measure_duty_off": {"duty": (0.410, 0.001), "pf": None, "pce_pct": None, "m": None},
+    "measure_missing_sense": {"pf": None, "duty": None, "pout_mw": None},
+    "measure_short_run": {"pf": None, "pout_mw": None, "m": None, "pwm_cycles": None},
+    "lag_known": {
+        "lag_p_deg": (3.6, 0.05), "lag_n_deg": (5.4, 0.05), "lag_deg": (5.4, 0.05),
+        "vlow_min_mv": (-117.6, 1.0), "vlow_max_mv": (-78.5, 1.0),
+    },
+    "lag_swapped": {
+        "lag_p_deg": (5.4, 0.05), "lag_n_deg": (3.6, 0.05), "lag_deg": (5.4, 0.05),
+        "vlow_min_mv": (-117.6, 1.0), "vlow_max_mv": (-78.5, 1.0),
+    },
+    "lag_early": {"lag_p_deg": (3.6, 0.05), "lag_deg": (5.4, 0.05), "vlow_max_mv": (78.5, 1.0)},
+    "lag_missing_edge": {"lag_deg": None, "lag_p_deg": None},
+}
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+
+
+def run_case(name):
+    deck = CASES / f"{name}.sp"
+    if not deck.is_file():
+        return None, f"missing deck {deck}"
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                return None, f"unparsed figure line: {line}"
+    return figures, ""
+
+
+def check(name, expected):
+    figures, error = run_case(name)
+    if figures is None:
+        return [error]
+    problems = []
+    for figure, want in expected.items():
+        if want is None:
+            if figure in figures:
+                problems.append(f"{figure} printed ({figures[figure]}) but must be absent")
+            continue
+        value, tolerance = want
+        if figure not in figures:
+            problems.append(f"{figure} missing")
+        elif abs(figures[figure] - value) > tolerance:
+            problems.append(f"{figure} = {figures[figure]}, expected {value} +- {tolerance}")
+    return problems
+
+
+def main():
+    passed = failed = 0
+    for name, expected in EXPECTED.items():
+        problems = check(name, expected)
+        if problems:
+            failed += 1
+            print(f"FAIL {name}: " + "; ".join(problems), flush=True)
+        else:
+            passed += 1
+            print(f"pass {name}", flush=True)
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

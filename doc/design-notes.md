@@ -1,0 +1,87 @@
+# Design notes
+
+Each entry is a failure met while the design was built, with its cause and its fix. Figures
+name the bench and corner that showed them. Schematic runs unless said otherwise.
+
+## Board and testbench
+
+**Series C2 distorted V2.** With C2 in series with the receiver coil, the coil's leakage
+inductance, L2(1 - k^2) = 3.4 uH, sits in series with the boost inductor. Each MN turn-off step
+then appears on V2. An ideal-switch model of the link and boost stage (ngspice, ideal diodes for
+the bridge, not part of the project's benches) gave at D = 0.40, RL = 50 ohm a PF of 0.98 with
+C2 in series against 0.99 with C2 across the coil, and at D = 0.60, RL = 150 ohm a PF of 0.68
+to 0.82 with C2 in series, with V2 peaks of 2.8 V on a 1.4 to 1.9 V fundamental. Fix: C2 is
+placed across the coil as a parallel resonator. The same model then needs about 1.6 V of
+transmitter amplitude for VPEAK = 2.5 V at D = 0.40, which sets the start value of the
+amplitude loop (vpeak / 1.56).
+
+**Bond wires rang at hundreds of MHz.** The 1 nH bond wires with the pad capacitance rang with
+almost no damping, and the whole-circuit run took about 9 s per simulated microsecond with a
+third of its time points rejected. Fix: 2 ohm across each bond wire stands for its loss at
+those frequencies. The run went to about 2 s per microsecond.
+
+**Stray PWM pulses from the time step.** With ngspice's default truncation tolerance
+(trtol = 7), the simulator stepped over the PWM latch's reset in one 6.5 ns step and landed on
+the set state again. MN pulses then ran on to the next ramp crossing (11 to 516 ns wide where
+410 ns was due, d40_rl50 at tt). With trtol = 1 every pulse was 408 to 415 ns. Fix: the
+whole-circuit testbench sets trtol = 1. A drive of the discharge switch through two inverters
+was added as well, so that a partial flip of the latch cannot discharge the ramp.
+
+**Choice of L.** The boost inductor is 4.7 uH with 0.1 ohm DCR. The ideal-switch model gave a
+current at the V2 crossings of 1.6 to 2 mA at D = 0.40, RL = 50 ohm with 4.7 uH, 15 to 18 mA
+with 6.8 uH and 23 to 33 mA with 10 uH. The sync bench at tt then read -1.9 to +0.5 mA at the
+crossings with the transistor circuit.
+
+## Phase synchronizers and comparator
+
+**S1 as a PMOS was too weak.** With its gate on ps and its n-well at vdd, it barely conducted
+at VC of about 0.5 V, VC lagged M1's drain by 60 to 100 mV and the delay was 26 ns. Fix: an
+NMOS S1 driven from the inverted internal node, which brought the delay to 17 ns (syncblock,
+tt).
+
+**Comparator input pair in triode.** At L = 0.5 the PMOS pair needed 1.1 V of source-gate
+voltage at ss_cold, so the tail left saturation with inputs at 0.45 V and the delay was 45 to
+73 ns. Fix: L = 0.15, a 20 uA tail and an 18 fF Miller capacitor, for 18 to 22 ns.
+
+**M2 gate-drain stress.** M2 saw 2.03 V at ff_hot with a -0.8 V input. Fix: a g5v0d10v5
+cascode, which brings it to 1.98 V.
+
+**Too much hysteresis.** Switching 2 uA of M3 gave 26 mV of hysteresis and left the falling
+trip only 7 mV above vss. Fix: 1 uA is switched.
+
+## Ramp, deadtime and drivers
+
+**Narrow current source.** One 1 um wide source gave 2.4 uA instead of 1.67 uA and did not
+track the bias unit over corners. Fix: six unit devices in series, with CC at 1.86 pF.
+
+**Forward-biased well junction in the MP driver.** vhi sits a diode drop below vout while
+vout - vdd is under a PMOS threshold, which forward-biased the source-to-well junction of the
+vout-sourced PMOS devices. Fix: their n-wells are on vout.
+
+**Unequal non-overlap.** The MN-off to MP-on edge gave 3.7 ns at ff_hot. Fix: that delay's
+MIM went from 3 x 3 to 5 x 5 um.
+
+**MP gate charge on vhi.** MP has about 80 pF of gate, which would have needed several hundred
+pF of decoupling on vhi. Fix: the MP output stage pulls up to vout, so its charge comes from
+CL, and only the pre-driver runs from vhi.
+
+## Power path
+
+**Floating MP well.** The cross-coupled well switch is off while lx and vout are within a
+threshold, which is all of MP's conduction, and the well floated 0.5 V away from lx. Fix: a
+third PMOS ties the well to lx while gp is low.
+
+**Overstated well capacitance.** The PNP's collector junction, scaled by m, counted the well
+sidewall many times over, and lx rose 0.53 V above the well. Fix: the diode covers only the
+area that the PNP does not, and the vout-side PNP is left out.
+
+**Bridge high-side reference lost at the crossing.** The refresh switch stayed on until the
+crossing, where vrect collapses, so the stored shift was lost. Fix: the reference hangs from the
+coupling terminal itself.
+
+**Bridge misses its budget at ss_cold.** The bridge in use reads 1.00 ohm at tt and 2.56 ohm at
+ss_cold against 0.8 ohm (bridge bench), with junction conduction for 735 ns of each half cycle
+at ss_cold. A second version (28 mm NMOS at L = 0.8 and 64 mm PMOS on 220 to 290 pF coupling
+capacitors, a fast pull-down loop for the high-side gates and a freewheel device) read 0.56,
+0.60 and 0.57 ohm at tt, ss_cold and ff_hot on the bridge bench, but made the whole-circuit
+transient more than ten times slower, so it is not yet in use.
