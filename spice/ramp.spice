@@ -98,6 +98,12 @@ XLBB qb_mid q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XLBC q_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLBD q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Latch wire loads, estimated
+* They also keep the simulator from landing on the other state of the latch in one step,
+* which was seen with only the junction capacitance on these nodes.
+Cwire_q q vss 5f
+Cwire_q_b q_b vss 5f
+
 * Output buffer
 XOB1N pwm_b q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOB1P pwm_b q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

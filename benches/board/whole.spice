@@ -11,7 +11,7 @@
 * With the default truncation tolerance the simulator steps over the PWM latch's reset in one
 * 6 ns step and lands on the set state again, which shows as stray pulses of several hundred ns.
 .options trtol=1
-.param duty_gain=5e4 amplitude_gain=4e4 settle_start=15u
+.param duty_gain=5e4 amplitude_gain=4e4 amplitude_proportional=0.3 settle_start=15u
 
 * Targets for the bench loops
 Vduty_target duty_target 0 {dduty}
@@ -66,12 +66,17 @@ Bvd vd_source 0 v=max(0, min(0.56, v(vd_loop)))
 Rvd vd_source vd 1k
 
 * Transmitter amplitude loop
-* Sets the effective peak of V2, pi/2 times its rectified mean, to the corner's vpeak.
-Rpeak peak peak_filtered 4k
-Cpeak peak_filtered 0 1n
-Bamplitude_loop 0 amplitude i={amplitude_gain}*(v(vpeak_target)-v(peak_filtered))*(time>{settle_start})
-Camplitude_loop amplitude 0 1
-.ic v(amplitude)={vpeak/1.56}
+* A proportional-integral loop sets the effective peak of V2, pi/2 times its rectified mean, to
+* the corner's vpeak. Two 2 us poles take out the ripple at twice the link frequency, so that
+* the proportional path does not modulate the transmitter.
+Rpeak_1 peak peak_1 2k
+Cpeak_1 peak_1 0 1n
+Rpeak_2 peak_1 peak_filtered 2k
+Cpeak_2 peak_filtered 0 1n
+Bamplitude_loop 0 amplitude_integral i={amplitude_gain}*(v(vpeak_target)-v(peak_filtered))*(time>{settle_start})
+Camplitude_loop amplitude_integral 0 1
+.ic v(amplitude_integral)={vpeak/1.56}
+Bamplitude amplitude 0 v=v(amplitude_integral)+{amplitude_proportional}*(v(vpeak_target)-v(peak_filtered))*(time>{settle_start})
 Btransmitter tx 0 v=v(amplitude)*sin(2*pi*500k*time)
 
 .include benches/board/probes.spice
