@@ -1,65 +1,112 @@
 * Cross-coupled MOS bridge
 .subckt bridge ac_p ac_n vrect vdd vbn vss
 
-* Low-side pair, gates cross-coupled
-* 12 x 1000 um each at L = 0.5. The g5v0d10v5 bins stop at W = 1010 um, so the width is
-* carried as m copies of one device; a power device needs no mismatch draw of its own.
-XMNP ac_p ac_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=12
-XMNN ac_n ac_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=12
+* Low-side pair
+* 28 x 1000 um at L = 0.8 um. The longer channel cuts drain-induced leakage of the gate held
+* near threshold by about three times against L = 0.5 um, which is worth the wider device.
+* The g5v0d10v5 bins stop at W = 1010 um, so the width is carried as m copies that need no
+* mismatch draw of their own.
+XMNP ac_p gnp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=28
+XMNN ac_n gnn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=28
 
-* High-side pair, gates cross-coupled
-* 24 x 1000 um each, twice the NMOS width for the weaker PMOS
-XMPP vrect ac_n ac_p vrect sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=24
-XMPN vrect ac_p ac_n vrect sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=24
+* High-side pair
+* 64 x 1000 um, sized with the low side for 0.6 ohm weighted at ss_cold
+XMPP vrect gpp ac_p vrect sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=64
+XMPN vrect gpn ac_n vrect sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=64
 
-* Threshold-compensated low-side helpers
-* Each gate rides on the opposite terminal through its coupling capacitor and is refreshed
-* to vcn while its own terminal is high, so it conducts from |V2| of about zero.
-XMNPC ac_p gnp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=6
-XMNNC ac_n gnn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=6
-XCNP ac_n gnp sky130_fd_pr__cap_mim_m3_1 w=140 l=140
-XCNN ac_p gnn sky130_fd_pr__cap_mim_m3_1 w=140 l=140
-
-* Refresh the low-side gates
-XSNP gnp gnn vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XSNN gnn gnp vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Gate coupling capacitors
+* Each main gate rides on the opposite terminal. About 290 pF (low side) and 220 pF (high side)
+* against 70 pF and 110 pF of gate keep about 80% and 65% of the swing on the gates.
+XCNP ac_n gnp sky130_fd_pr__cap_mim_m3_1 w=380 l=380
+XCNN ac_p gnn sky130_fd_pr__cap_mim_m3_1 w=380 l=380
+XCPP ac_n gpp sky130_fd_pr__cap_mim_m3_1 w=330 l=330
+XCPN ac_p gpn sky130_fd_pr__cap_mim_m3_1 w=330 l=330
 
 * Low-side reference vcn
-* 5 uA into a diode-connected replica at 1/300 of the helper width
-XMBS pb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 uA from vdd into a replica of the low side at 1/28 of its width, so an idle low-side
+* device conducts about 60 uA
+XMBS pb vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMBD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMBM vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNR vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMNR vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112
+XCVC vcn vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 
-* Threshold-compensated high-side helpers
-* Each gate is refreshed to one PMOS threshold below the opposite terminal while that
-* terminal is high.
-XMPPC vrect gpp ac_p vrect sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=6
-XMPNC vrect gpn ac_n vrect sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=6
-XCPP ac_n gpp sky130_fd_pr__cap_mim_m3_1 w=140 l=140
-XCPN ac_p gpn sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+* Refresh the low-side gates
+* Each switch is driven by the other low-side gate, which is high exactly while this gate
+* must sit at vcn.
+XSNP gnp gnn vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSNN gnn gnp vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* High-side references
-* 5 uA from each terminal through a diode-connected replica; the cascodes keep the
-* 1.8 V sinks below their rating.
-XMPRP rp rp ac_n vrect sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XMPCP rp vdd cp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMPSP cp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPRN rn rn ac_p vrect sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XMPCN rn vdd cn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMPSN cn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Hold the low-side gates at vcn in the operating point
+* Without a DC path the junction leakage of the switches sets the gates near 0.3 V at t = 0,
+* and the weak vcn mirror then needs tens of cycles to lift them.
+XDNP gnp vdd vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDNN gnn vdd vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Freewheel path from vss to vrect
+* At a zero crossing of V2 neither pair can carry the load current, and vrect would fall until
+* the well junctions conduct. A 2000 um device biased at vcn clamps vrect a few hundred
+* millivolts below vss instead.
+XMF vrect vfw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=2
+
+* Freewheel gate filter
+* The gate takes vcn through about 2 Mohm and holds it on 20 pF, so the swing of vrect through
+* the gate-drain capacitance stays off vcn without a cascode. A cascode at vdd left a node between
+* two 2000 um devices that stalled the whole-circuit transient at zero crossings, with the time
+* step falling below 1e-18 s.
+XRFW vcn vfw vss sky130_fd_pr__res_high_po w=0.35 l=2000
+XCFW vfw vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * Refresh the high-side gates
-XSPP gpp gpn rp vrect sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XSPN gpn gpp rn vrect sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Each switch is driven by the other high-side gate, which is about 1 V below vss while this
+* gate is refreshed. 1000 um passes the start-up charge within one half cycle.
+XSPP gpp gpn rp vrect sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112
+XSPN gpn gpp rn vrect sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112
+
+* High-side reference for gpp
+* 1.2 uA from the opposite terminal through a replica at 1/64 of the high side, so an idle
+* high-side device conducts about 75 uA. The replica hangs from the terminal, so the stored
+* shift does not depend on when the refresh ends. The sinks draw from the terminal, not vdd.
+XMRP rp rp ac_n ac_n sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112
+XROP rp rop vss sky130_fd_pr__res_high_po w=0.35 l=230
+XMCP rop vdd cp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSP cp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Pull-down loop for gpp
+* At start-up the gate sits about 0.8 V too high, and the 1.2 uA sink alone would need tens of
+* cycles. XMDP senses the replica through the 0.28 V drop of XROP, so it runs at a high density
+* and stays fast. While gpp holds rp up the replica current collapses, zp falls and XMQP
+* drains the charge. The loop lets go shortly before gpp reaches rp, and the sink finishes.
+XMDP zp rop ac_n ac_n sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMZCP zp vdd zcp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZSP zcp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMYP yp zp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUP yp vss ac_n ac_n sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQP rp yp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* High-side reference for gpn
+XMRN rn rn ac_p ac_p sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112
+XRON rn ron vss sky130_fd_pr__res_high_po w=0.35 l=230
+XMCN ron vdd cn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSN cn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Pull-down loop for gpn
+XMDN zn ron ac_p ac_p sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMZCN zn vdd zcn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZSN zcn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMYN yn zn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUN yn vss ac_p ac_p sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQN rn yn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Substrate PNPs of the high side, estimated parasitics
-* Emitter is the p+ at the AC terminal (8700 um2 per side), base the well, collector the
-* substrate. The kit device has an 11.56 um2 emitter, so m = 753.
-XQP vss vrect ac_p sky130_fd_pr__pnp_05v5_W3p40L3p40 m=753
-XQN vss vrect ac_n sky130_fd_pr__pnp_05v5_W3p40L3p40 m=753
+* Emitter is the p+ at the AC terminal (0.29 x 64000 um = 18560 um2 per side), base the well
+* and collector the substrate. The kit device has a 3.4 x 3.4 um emitter, so m = 18560 / 11.56.
+XQP vss vrect ac_p sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1606
+XQN vss vrect ac_n sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1606
 
 * Well to substrate diodes, estimated parasitics
-XDWP vss vrect sky130_fd_pr__model__parasitic__diode_pd2nw area=30000 perim=900
-XDWN vss vrect sky130_fd_pr__model__parasitic__diode_pd2nw area=30000 perim=900
+* About 80000 um2 of well per side beyond the PNP collector
+XDWP vss vrect sky130_fd_pr__model__parasitic__diode_pd2nw area=80000 perim=2000
+XDWN vss vrect sky130_fd_pr__model__parasitic__diode_pd2nw area=80000 perim=2000
+
 .ends bridge
