@@ -14,5 +14,4 @@ Whole rectifier at D = 0.32, RL = 50 ohm
 .param dduty=0.32 rl=50 mstart=0.87
 .include benches/board/whole.spice
 .include benches/board/measure.spice
-.tran 1n 80u 0 10n
 .end

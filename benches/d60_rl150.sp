@@ -14,5 +14,4 @@ Whole rectifier at D = 0.60, RL = 150 ohm
 .param dduty=0.60 rl=150 mstart=1.45
 .include benches/board/whole.spice
 .include benches/board/measure.spice
-.tran 1n 160u 0 10n
 .end

@@ -11,8 +11,7 @@ Synchronizer lag in the whole rectifier at D = 0.40, RL = 50 ohm
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 
-.param dduty=0.40 rl=50 mstart=1.00
+.param dduty=0.40 rl=50 mstart=1.01
 .include benches/board/whole.spice
 .include benches/board/lag.spice
-.tran 1n 40u 0 10n
 .end

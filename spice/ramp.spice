@@ -4,7 +4,12 @@
 * One-shot on ps_p
 * The wait node falls at 10 uA from the vbn sink into 115 fF, which sets the 10 ns
 * pulse that both sets the latch and blanks its reset inputs.
-XOPP p_wait ps_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Re-arm the one-shot slowly
+* The wait node recharges through 0.6 uA, so ps_p must stay low for about 200 ns before its next
+* rising edge fires again. A true edge follows a whole half period low, while a terminal that
+* dips and recovers near a crossing would otherwise fire a second set.
+XOPL p_arm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOPP p_wait ps_p p_arm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOPN p_wait ps_p p_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOPS p_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOPC p_wait vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
@@ -18,7 +23,8 @@ XOPGC p_shot_b ps_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0
 XOPGD p_shot_b p_open vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * One-shot on ps_n
-XONP n_wait ps_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XONL n_arm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XONP n_wait ps_n n_arm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XONN n_wait ps_n n_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XONS n_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XONC n_wait vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5

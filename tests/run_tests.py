@@ -20,7 +20,7 @@ EXPECTED = {
     "measure_drifting": {"drift_pct": (0.985, 0.05), "pf": None, "pout_mw": None, "m": None},
     "measure_duty_off": {"duty": (0.410, 0.001), "pf": None, "pce_pct": None, "m": None},
     "measure_missing_sense": {"pf": None, "duty": None, "pout_mw": None},
-    "measure_short_run": {"pf": None, "pout_mw": None, "m": None, "pwm_cycles": None},
+    "measure_point_budget": {"pf": None, "pout_mw": None, "m": None, "pwm_cycles": None},
     "lag_known": {
         "lag_p_deg": (3.6, 0.05), "lag_n_deg": (5.4, 0.05), "lag_deg": (5.4, 0.05),
         "vlow_min_mv": (-117.6, 1.0), "vlow_max_mv": (-78.5, 1.0),

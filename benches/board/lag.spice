@@ -3,10 +3,18 @@
 .control
 set num_threads=1
 save v(v2) v(ac_p) v(ac_n) v(ps_p) v(ps_n) i(vsense_i2) v(supply) v(xdut.gn) v(duty) v(peak) v(vd)
-run
+
+* Run 40 us, at most 150000 time points
+stop after 150000
+tran 1n 40u 0 10n
 
 * Take four crossings of each kind near the end of the run
 let tend = time[length(time)-1]
+let failed = 0
+if tend < 39.9u
+  let failed = 1
+  echo "note: the run stopped at its point budget"
+end
 let t1 = tend - 9.2u
 let half = 0.5 * v(supply)[0]
 let degrees_per_second = 360 * 500e3
@@ -16,7 +24,6 @@ let vlow_max_mv = -1000
 let vlow_min_mv = 1000
 let il_cross_max_ma = -1000
 let il_cross_min_ma = 1000
-let failed = 0
 
 * Pair each crossing with the next edge of its own synchronizer
 * An edge up to 100 ns early is found as well, so an early edge counts as lag too.

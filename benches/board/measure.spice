@@ -3,17 +3,23 @@
 .control
 set num_threads=1
 save v(v2) i(vsense_i2) v(load) v(pin) v(pout) v(duty) v(peak) v(vd) i(vsense_vdd) v(xdut.gn) v(threshold) v(duty_target) v(vpeak_target)
-run
+
+* Run 80 us, at most 200000 time points
+* A normal run takes about 100000 points. The count bounds a run whose time step has collapsed,
+* and such a run then prints no figure.
+stop after 200000
+tran 1n 80u 0 10n
 
 * Take the final ten V2 periods and the ten before them
 let tend = time[length(time)-1]
 let t1 = tend - 20u
 let t0 = tend - 40u
 let settled = 1
-if t0 < 0
+if tend < 79.9u
   let settled = 0
   let t0 = 0
-  echo "note: the run is shorter than two windows, no figure printed"
+  let t1 = tend / 2
+  echo "note: the run stopped at its point budget, no figure printed"
 end
 meas tran vout_last avg v(load) from=$&t1 to=$&tend
 meas tran vout_prev avg v(load) from=$&t0 to=$&t1

@@ -16,7 +16,7 @@
 * At a V2 crossing the step has been seen to fall below 1e-18 s and stay there, which would
 * hold a run for its whole time-out. Below 1e-14 s ngspice gives up at once instead.
 .options delmin=1e-14
-.param duty_gain=5e4 amplitude_gain=4e4 amplitude_proportional=0.3 settle_start=15u
+.param duty_gain=5e4 amplitude_gain=4e4 amplitude_proportional=0.3 settle_start=25u
 
 * Targets for the bench loops
 Vduty_target duty_target 0 {dduty}

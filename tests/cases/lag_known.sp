@@ -22,5 +22,4 @@ Vvd vd 0 0.3
 Bv2 v2 0 v=v(ac_p)-v(ac_n)
 
 .include benches/board/lag.spice
-.tran 1n 20u 0 2n
 .end

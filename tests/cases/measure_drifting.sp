@@ -10,7 +10,7 @@ Vsense_i2 current_in current_out 0
 Rcurrent current_out 0 1
 
 * Output rising by about 1% in each window
-Voutput output 0 pwl(0 2.40 60u 2.472)
+Voutput output 0 pwl(0 2.40 80u 2.496)
 Vsense_out output load 0
 Rload load 0 50
 
@@ -32,5 +32,4 @@ Vvpeak_target vpeak_target 0 2.5
 
 .include benches/board/probes.spice
 .include benches/board/measure.spice
-.tran 1n 60u 0 2n
 .end

@@ -32,5 +32,4 @@ Vvpeak_target vpeak_target 0 2.5
 
 .include benches/board/probes.spice
 .include benches/board/measure.spice
-.tran 1n 60u 0 2n
 .end

@@ -65,6 +65,18 @@ MIM went from 3 x 3 to 5 x 5 um.
 pF of decoupling on vhi. Fix: the MP output stage pulls up to vout, so its charge comes from
 CL, and only the pre-driver runs from vhi.
 
+**Stray set after a pulse.** In the whole circuit, the terminal held at vss by the bridge
+bounced past its synchronizer's trip when MN turned off, and the extra edge set the latch again
+(d40_rl50 at tt). Fix: the set is blanked for 100 ns after each reset, which no true crossing
+can fall into because E1 ends every pulse by 0.7 TL. A first attempt that took an edge only
+while the other synchronizer reported its terminal low delayed the true edges by up to 100 ns,
+because ps of the falling terminal drops only below its 15 to 20 mV falling trip, so it was
+dropped.
+
+**Latch flipped in one simulator step.** With trtol = 1 the PWM latch was still seen to change
+state within a 1 ns step with both of its inputs steady (d40_rl50 at tt, 75.85 us), which ended
+a pulse after 36 ns. Fix: 5 fF of estimated wire load on each latch node.
+
 ## Power path
 
 **Floating MP well.** The cross-coupled well switch is off while lx and vout are within a
@@ -79,9 +91,26 @@ area that the PNP does not, and the vout-side PNP is left out.
 crossing, where vrect collapses, so the stored shift was lost. Fix: the reference hangs from the
 coupling terminal itself.
 
-**Bridge misses its budget at ss_cold.** The bridge in use reads 1.00 ohm at tt and 2.56 ohm at
-ss_cold against 0.8 ohm (bridge bench), with junction conduction for 735 ns of each half cycle
-at ss_cold. A second version (28 mm NMOS at L = 0.8 and 64 mm PMOS on 220 to 290 pF coupling
-capacitors, a fast pull-down loop for the high-side gates and a freewheel device) read 0.56,
-0.60 and 0.57 ohm at tt, ss_cold and ff_hot on the bridge bench, but made the whole-circuit
-transient more than ten times slower, so it is not yet in use.
+**First bridge missed its budget at ss_cold.** The first bridge (12 mm NMOS and 24 mm PMOS
+cross-coupled, with separate threshold-compensated helper devices) read 1.00 ohm at tt and
+2.56 ohm at ss_cold against 0.8 ohm (bridge bench), with junction conduction for 735 ns of each
+half cycle at ss_cold. Its high-side gates started about 0.8 V too high, and the 5 uA reference
+sink was their only way down, so they took tens of cycles to settle. Fix: the compensated devices
+are now the main devices (28 mm NMOS at L = 0.8, 64 mm PMOS), with a fast pull-down loop on the
+high-side gates that senses the replica through a res_high_po drop.
+
+**Nothing carried the current at the crossing.** At V2 = 0 neither pair can carry 10 mA without
+an equal off-state leakage, so the terminals fell to about -0.4 V and vrect below vss. Fix: a
+freewheel NMOS from vss to vrect with its gate at the low-side reference, and L = 0.8 on the low
+side, which leaks about three times less with its gate near threshold.
+
+**Cascoded freewheel stalled the simulator.** With the freewheel device under a cascode (gate at
+vdd), the whole-circuit transient collapsed to steps below 1e-18 s at a V2 crossing and never
+recovered, more than ten times slower than with the first bridge. Fix: one freewheel device whose
+gate takes the reference through a 2 Mohm, 20 pF filter, which keeps vrect's swing off the
+reference. The whole circuit then ran 20 us in 36 s at tt, as fast as with the first bridge.
+
+**Bridge at ff_hot in the whole circuit.** At ff_hot the whole-circuit transient still stalls,
+with V(ac_n) at 4.4 V against a 3.0 V target, the low-side reference pulled to about 0.08 V and
+vss bounced to -0.15 V. The low-side reference is held up only by its 2 uA mirror. It stays open,
+and the testbenches set delmin = 1e-14 s so that such a run stops at once.
