@@ -104,11 +104,12 @@ XLBB qb_mid q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XLBC q_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLBD q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Latch wire loads, estimated
-* They also keep the simulator from landing on the other state of the latch in one step,
-* which was seen with only the junction capacitance on these nodes.
-Cwire_q q vss 5f
-Cwire_q_b q_b vss 5f
+* Harden the latch
+* 50 fF on each latch node keeps its state through the ground bounce of the switching edges,
+* and its charge swing is then above the simulator's charge tolerance (10 fC), so a step in
+* which the latch changes state is checked rather than accepted.
+XCLQ q vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLQB q_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Output buffer
 XOB1N pwm_b q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -73,9 +73,18 @@ while the other synchronizer reported its terminal low delayed the true edges by
 because ps of the falling terminal drops only below its 15 to 20 mV falling trip, so it was
 dropped.
 
+**Second set from a terminal that dipped.** Near a crossing the terminal that is rising can dip
+back below its falling trip for a few tens of ns and recover, so its ps falls and rises again and
+the one-shot fires a second set, which the 100 ns blanking only covers right after a reset
+(d40_rl50 at tt, 67.3 us, an extra 400 ns pulse). Fix: each one-shot re-arms through a 0.6 uA
+source, so its ps must stay low for about 200 ns before the next edge fires.
+
 **Latch flipped in one simulator step.** With trtol = 1 the PWM latch was still seen to change
-state within a 1 ns step with both of its inputs steady (d40_rl50 at tt, 75.85 us), which ended
-a pulse after 36 ns. Fix: 5 fF of estimated wire load on each latch node.
+state within one 1 to 20 ns step with both of its inputs steady (d40_rl50 at tt, at 67.3 us and
+75.85 us), which started or ended a pulse at random. The charge that a latch node swings, a few
+fF times 1.8 V, was below ngspice's charge tolerance of 10 fC, so the step control never looked
+at it. Setting chgtol to 1e-16 C made the run more than ten times slower. Fix: a 50 fF MIM on
+each latch node, which also hardens the latch against ground bounce.
 
 ## Power path
 
