@@ -16,6 +16,7 @@ EXPECTED = {
         "duty": (0.400, 0.001), "vpeak": (2.500, 0.005), "vd": (0.300, 0.001),
         "drift_pct": (0.0, 0.01),
     },
+    "measure_pulse_at_window_start": {"pwm_cycles": (20, 0), "duty": (0.400, 0.001)},
     "measure_reverse_power": {"pf": (-0.900, 0.002), "pce_pct": (-88.93, 0.3)},
     "measure_drifting": {"drift_pct": (0.985, 0.05), "pf": None, "pout_mw": None, "m": None},
     "measure_duty_off": {"duty": (0.410, 0.001), "pf": None, "pce_pct": None, "m": None},

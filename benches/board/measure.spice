@@ -32,12 +32,13 @@ meas tran vpeak_mean avg v(peak) from=$&t1 to=$&tend
 meas tran vd_mean avg v(vd) from=$&t1 to=$&tend
 meas tran ivdd_mean avg i(vsense_vdd) from=$&t1 to=$&tend
 
-* Count MN pulses in the final window
-let inside = time ge t1
-let on = (v(xdut.gn) gt v(threshold)) * inside
+* Count MN pulses that start in the final window
+* A pulse already on at the window's start is not counted.
+let on = v(xdut.gn) gt v(threshold)
 let points = length(on)
-let steps = on[1,points-1] - on[0,points-2]
-let pwm_cycles = mean(steps gt 0.5) * length(steps)
+let rising = (on[1,points-1] - on[0,points-2]) gt 0.5
+let inside = time[0,points-2] ge t1
+let pwm_cycles = mean(rising * inside) * length(rising)
 
 * Check the operating point
 let duty_target = v(duty_target)[0]
