@@ -11,7 +11,7 @@ Whole rectifier at D = 0.32, RL = 50 ohm
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 
-.param dduty=0.32 rl=50 mstart=0.87
+.param dduty=0.32 rl=50 mstart=0.90 amplitude_ratio=1.69
 .include benches/board/whole.spice
 .include benches/board/measure.spice
 .end

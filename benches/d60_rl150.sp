@@ -11,7 +11,7 @@ Whole rectifier at D = 0.60, RL = 150 ohm
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 
-.param dduty=0.60 rl=150 mstart=1.45
+.param dduty=0.60 rl=150 mstart=1.45 amplitude_ratio=1.56
 .include benches/board/whole.spice
 .include benches/board/measure.spice
 .end

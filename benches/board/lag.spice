@@ -4,8 +4,8 @@
 set num_threads=1
 save v(v2) v(ac_p) v(ac_n) v(ps_p) v(ps_n) i(vsense_i2) v(supply) v(xdut.gn) v(duty) v(peak) v(vd)
 
-* Run 40 us, at most 150000 time points
-stop after 150000
+* Run 40 us, at most 70000 time points
+stop after 70000
 tran 1n 40u 0 10n
 
 * Take four crossings of each kind near the end of the run

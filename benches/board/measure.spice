@@ -4,10 +4,10 @@
 set num_threads=1
 save v(v2) i(vsense_i2) v(load) v(pin) v(pout) v(duty) v(peak) v(vd) i(vsense_vdd) v(xdut.gn) v(threshold) v(duty_target) v(vpeak_target)
 
-* Run 80 us, at most 200000 time points
-* A normal run takes about 100000 points. The count bounds a run whose time step has collapsed,
+* Run 80 us, at most 120000 time points
+* A normal run takes 55000 to 66000 points. The count bounds a run whose time step has collapsed,
 * and such a run then prints no figure.
-stop after 200000
+stop after 120000
 tran 1n 80u 0 10n
 
 * Take the final ten V2 periods and the ten before them

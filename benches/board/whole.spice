@@ -80,7 +80,7 @@ Rpeak_2 peak_1 peak_filtered 2k
 Cpeak_2 peak_filtered 0 1n
 Bamplitude_loop 0 amplitude_integral i={amplitude_gain}*(v(vpeak_target)-v(peak_filtered))*(time>{settle_start})
 Camplitude_loop amplitude_integral 0 1
-.ic v(amplitude_integral)={vpeak/1.56}
+.ic v(amplitude_integral)={vpeak/amplitude_ratio}
 Bamplitude amplitude 0 v=v(amplitude_integral)+{amplitude_proportional}*(v(vpeak_target)-v(peak_filtered))*(time>{settle_start})
 Btransmitter tx 0 v=v(amplitude)*sin(2*pi*500k*time)
 

@@ -28,7 +28,26 @@ Schematic simulations in ngspice with the sky130 device models. Each figure name
 that made it (`signoff sim signoff/retimedrectifier.toml BENCH --corner CORNER`) and its
 corner. Nothing is drawn or extracted yet, and no figure comes from the model.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.957 | open | open | d40_rl50 |
+| Output power, D = 0.40, RL = 50 ohm | >= 80 mW | 127 mW | | | d40_rl50 |
+| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.007 | | | d40_rl50 |
+| Rectifier PCE, D = 0.40, RL = 50 ohm | | 94.3% | | | d40_rl50 |
+| Control current from vdd | <= 200 uA | 56 uA | | | d40_rl50 |
+| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | open | open | open | d32_rl50 |
+| M(0.6), RL = 150 ohm | >= 1.4 | open | | | d60_rl150 |
+| Synchronizer lag | <= 8 deg | 0.28 deg | 5.6 deg | open | sync |
+| Trip difference, sigma of 30 samples | <= 20 mV | 2.95 mV | | | trip |
+| Gate non-overlap, shortest | >= 3 ns | 6.69 ns | 8.45 ns | 5.78 ns | deadtime |
+| Gate non-overlap, longest | <= 15 ns | 7.91 ns | 9.79 ns | 6.81 ns | deadtime |
+| Bridge conduction-weighted resistance | <= 0.8 ohm (plan) | 0.558 ohm | 0.599 ohm | 0.565 ohm | bridge |
+
+The whole-circuit and trip figures come from `signoff run signoff/retimedrectifier.toml` on this
+revision's netlists. The bridge row comes from the bridge block bench. An entry marked open is
+not met yet and is listed in signoff/pending with its reason. At ss_cold the PWM does not start
+in the whole circuit, and at ff_hot the whole-circuit run stalls near the crossings, so those
+figures are not printed yet.
 
 Only a run of `signoff run` that ends with **SIGNOFF PASS** is signed off. The rectifier is not:
 every row that is not met yet, and every part that is not built, stands in

@@ -27,6 +27,18 @@ the set state again. MN pulses then ran on to the next ramp crossing (11 to 516 
 whole-circuit testbench sets trtol = 1. A drive of the discharge switch through two inverters
 was added as well, so that a partial flip of the latch cannot discharge the ramp.
 
+**Amplitude loop rang.** An integral-only loop on the transmitter amplitude, fed from a single
+4 us pole, rang with a period of about 50 us, and VOUT still moved by 0.7% between the last two
+windows after 80 us (d40_rl50 at tt). Fix: a proportional path next to the integral one, after
+two 2 us poles that take out the ripple at 1 MHz. The loops start at 25 us, once the link has
+built up, and each bench starts the transmitter near its final amplitude (vpeak/1.58 at
+D = 0.40, vpeak/1.69 at D = 0.32).
+
+**Stray PWM count.** The measure counted a pulse already on at the start of the final window as
+a new one and reported 21 PWM cycles where 20 were run (d40_rl50 at tt). Fix: only rising edges
+between two points inside the window count, and the test case
+tests/cases/measure_pulse_at_window_start.sp holds that.
+
 **Choice of L.** The boost inductor is 4.7 uH with 0.1 ohm DCR. The ideal-switch model gave a
 current at the V2 crossings of 1.6 to 2 mA at D = 0.40, RL = 50 ohm with 4.7 uH, 15 to 18 mA
 with 6.8 uH and 23 to 33 mA with 10 uH. The sync bench at tt then read -1.9 to +0.5 mA at the
