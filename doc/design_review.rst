@@ -28,7 +28,7 @@ every figure there names the bench and corner that made it.
        and takes the largest absolute difference between edge and crossing, so an early edge
        counts too.
      - sync bench (lag_deg, low-terminal voltage and crossing current printed)
-     - Met at tt (sync, schematic). Other corners are pending.
+     - Met at tt (0.28 deg) and ss_cold (5.6 deg), sync, schematic. Open at ff_hot.
    * - 2
      - The ramp was discharged only at the ps edge, so every set found it at 0.71 to 0.90 V,
        above vd and above E1. The latch then never sets, or gives 20 ns pulses.
@@ -46,7 +46,8 @@ every figure there names the bench and corner that made it.
      - Budget the conduction-weighted resistance of the pair (0.8 ohm at ss_cold,
        VPEAK = 2.0 V), widen the devices and threshold-compensate the gates.
      - bridge block bench, d32_rl50 at ss_cold, d60_rl150 at tt
-     - Open. See the design notes for the two bridge versions.
+     - Bridge bench: 0.558, 0.599 and 0.565 ohm at tt, ss_cold and ff_hot, with no body-diode
+       conduction. PCE at D = 0.32 is not measured yet (d32_rl50 has not settled).
    * - 4
      - The ramp slope is ibias/CC and the MIM moves CC by 12%, so a fixed vd gives D from 0.38
        to 0.49 over the corners, and a weak stage could pass the M row at a larger D.
@@ -119,8 +120,9 @@ every figure there names the bench and corner that made it.
      - Each bridge PMOS carries a scaled pnp_05v5 as an estimated parasitic, and the
        high-side gates are threshold-compensated too.
      - bridge block bench (isub_ma, body_ns)
-     - Modelled. Injection at the crossings remains with the bridge now in use (see the
-       design notes).
+     - Modelled. The high side is threshold-compensated. The bridge bench reads a mean substrate
+       current of 2.4 uA at tt and 0.25 mA at ff_hot, where vrect still dips below vss at the
+       crossings. Open at ff_hot.
    * - 13
      - With C2 in series, L2's leakage inductance sits in series with L, so each MN turn-off
        step appears on V2. V2 is then no sine and M(0.6) falls short of 1.4.
@@ -129,4 +131,5 @@ every figure there names the bench and corner that made it.
        VTX and the Thevenin source were recomputed, and the benches set VPEAK by their
        amplitude loop.
      - d60_rl150 at tt; the ideal-switch comparison in the design notes
-     - Fixed on the board model.
+     - Fixed on the board model. M(0.6) itself is not measured yet (d60_rl150 does not finish
+       within its point budget).

@@ -62,7 +62,7 @@ and install the Debian packages that are missing.
 | Command | What it does |
 |---|---|
 | `make main` | Simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner and prints its figures (about 4 minutes on one core). `make main CORNER=ss_cold` picks another corner. |
-| `make test` | Runs the measure tests, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this. |
+| `make test` | Runs the measure tests, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this. It took 33 minutes on 8 cores (88 CPU-minutes), most of it in two whole-circuit runs that reach signoff's time-out. |
 
 `make blocks` runs the block benches (bridge, switches, syncblock, comparator, ramp) at every
 corner and writes doc/block-results.md.

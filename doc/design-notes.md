@@ -135,3 +135,24 @@ reference. The whole circuit then ran 20 us in 36 s at tt, as fast as with the f
 with V(ac_n) at 4.4 V against a 3.0 V target, the low-side reference pulled to about 0.08 V and
 vss bounced to -0.15 V. The low-side reference is held up only by its 2 uA mirror. It stays open,
 and the testbenches set delmin = 1e-14 s so that such a run stops at once.
+
+## Open at the corners
+
+**No PWM at ss_cold.** In d40_rl50 at ss_cold, MN's duty reads 0 and VOUT falls to 1.1 V, so
+the PWM never starts in the whole circuit, although the ramp, comparator and deadtime block
+benches work at ss_cold. The cause is not found yet.
+
+**d32_rl50 does not settle.** At tt VOUT still moves by 0.8 to 1.4% between the last two
+windows at 80 us, in either direction from one run to the next, so the PCE row prints no figure.
+The transmitter amplitude needed at D = 0.32 is 8% below the one at D = 0.40, and the amplitude
+loop takes most of the run to get there. Doubling the loop's integral gain made the d40_rl50 run
+at tt exceed its point budget, so it was set back.
+
+**Whole-circuit runs that do not finish.** At ff_hot (d40_rl50) and in d60_rl150 at tt the
+transient had not finished after signoff's 30 minute time-out in the CI run, although each run
+is bounded at 120000 accepted time points. The bound counts accepted points only, and a stalled
+run spends its time in rejected ones.
+
+**Operating point.** signoff notes that the operating points of d40_rl50, d32_rl50 and sync
+converge only through ngspice's transient fallback, so a node may start unsettled. The latch and
+one-shots have defined states once pwm_en is low, but the cause is not found yet.
