@@ -5,8 +5,9 @@ set num_threads=1
 save v(v2) i(vsense_i2) v(load) v(pin) v(pout) v(duty) v(peak) v(vd) i(vsense_vdd) v(xdut.gn) v(threshold) v(duty_target) v(vpeak_target)
 
 * Run 80 us, at most 120000 time points
-* A normal run takes 55000 to 66000 points. The count bounds a run whose time step has collapsed,
-* and such a run then prints no figure.
+* A normal run takes 55000 to 66000 accepted points, and a run that stops short prints no
+* figure. Rejected points are not counted, so a run that stalls on them still runs to the
+* time-out.
 stop after 120000
 tran 1n 80u 0 10n
 

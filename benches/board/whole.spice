@@ -12,10 +12,12 @@
 * 6 ns step and lands on the set state again, which shows as stray pulses of several hundred ns.
 .options trtol=1
 
-* Stop a run whose step collapses
-* At a V2 crossing the step has been seen to fall below 1e-18 s and stay there, which would
-* hold a run for its whole time-out. Below 1e-14 s ngspice gives up at once instead.
+* Refuse steps below 1e-14 s
+* At a V2 crossing the step has been seen to fall below 1e-18 s and stay there. Runs at ff_hot
+* still stalled until signoff's time-out with this setting, so it does not bound a run alone.
 .options delmin=1e-14
+
+* Bench loop settings
 .param duty_gain=5e4 amplitude_gain=4e4 amplitude_proportional=0.3 settle_start=25u
 
 * Targets for the bench loops
