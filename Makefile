@@ -6,7 +6,7 @@ CORNER ?= tt
 BLOCK_BENCHES := bridge switches syncblock comparator ramp
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: setup main test measure-tests signoff blocks plots clean
+.PHONY: setup main test measure-tests signoff blocks clean
 
 # Install what the benches and tests need
 setup:

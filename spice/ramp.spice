@@ -48,8 +48,8 @@ XENN enable_b pwm_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 XENP enable_b pwm_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Blank the set for 100 ns after each reset
-* When MN turns off, the terminal that the bridge holds at vss bounces past the synchronizer's
-* trip, and its edge would set the latch again while vcomp is still high, giving a 40 ns pulse.
+* When MN turns off, the terminal that the bridge holds at vss can bounce past its
+* synchronizer's trip, and that edge would set the latch again right after the reset.
 * No true crossing can follow the end of a pulse this soon, because E1 ends every pulse by 0.7 TL.
 * A quarter-unit sink (2.5 uA) into 290 fF sets the width.
 XBLP b_wait q_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
