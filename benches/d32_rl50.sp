@@ -13,5 +13,12 @@ Whole rectifier at D = 0.32, RL = 50 ohm
 
 .param dduty=0.32 rl=50 mstart=0.90 amplitude_ratio=1.69
 .include benches/board/whole.spice
+
+* Run length and the time points allowed for each 2 us section
+.control
+let run_stop = 80u
+let section_points = 6000
+.endc
+.include benches/board/transient.spice
 .include benches/board/measure.spice
 .end

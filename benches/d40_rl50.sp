@@ -11,7 +11,14 @@ Whole rectifier at D = 0.40, RL = 50 ohm
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 
-.param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio=1.56
+.param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio=1.575
 .include benches/board/whole.spice
+
+* Run length and the time points allowed for each 2 us section
+.control
+let run_stop = 80u
+let section_points = 6000
+.endc
+.include benches/board/transient.spice
 .include benches/board/measure.spice
 .end

@@ -13,5 +13,12 @@ Whole rectifier at D = 0.60, RL = 150 ohm
 
 .param dduty=0.60 rl=150 mstart=1.45 amplitude_ratio=1.56
 .include benches/board/whole.spice
+
+* Run length and the time points allowed for each 2 us section
+.control
+let run_stop = 80u
+let section_points = 6000
+.endc
+.include benches/board/transient.spice
 .include benches/board/measure.spice
 .end

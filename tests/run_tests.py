@@ -14,11 +14,21 @@ EXPECTED = {
         "pf": (0.900, 0.002), "pout_mw": (120.05, 0.5), "pce_pct": (88.93, 0.3),
         "m": (0.980, 0.002), "iq_ua": (60.0, 0.5), "pwm_cycles": (20, 0),
         "duty": (0.400, 0.001), "vpeak": (2.500, 0.005), "vd": (0.300, 0.001),
-        "drift_pct": (0.0, 0.01),
+        "drift_pct": (0.0, 0.01), "drift_limit_pct": (0.25, 0.0001), "v2_max_v": (2.5, 0.01),
     },
     "measure_pulse_at_window_start": {"pwm_cycles": (20, 0), "duty": (0.400, 0.001)},
     "measure_reverse_power": {"pf": (-0.900, 0.002), "pce_pct": (-88.93, 0.3)},
     "measure_drifting": {"drift_pct": (0.985, 0.05), "pf": None, "pout_mw": None, "m": None},
+    "measure_slow_tail": {
+        "drift_pct": (-0.1765, 0.005), "drift_limit_pct": (0.1426, 0.0005),
+        "pf": None, "pout_mw": None, "m": None,
+    },
+    "measure_tail_short_tau": {
+        "drift_pct": (-0.1765, 0.005), "drift_limit_pct": (0.25, 0.0001),
+        "pf": (0.900, 0.002), "m": (0.9923, 0.002),
+    },
+    "measure_v2_offset_minus": {"v2_max_v": (2.6, 0.01)},
+    "measure_v2_offset_plus": {"v2_max_v": (2.6, 0.01)},
     "measure_duty_off": {"duty": (0.410, 0.001), "pf": None, "pce_pct": None, "m": None},
     "measure_missing_sense": {"pf": None, "duty": None, "pout_mw": None},
     "measure_point_budget": {"pf": None, "pout_mw": None, "m": None, "pwm_cycles": None},
@@ -32,6 +42,8 @@ EXPECTED = {
     },
     "lag_early": {"lag_p_deg": (3.6, 0.05), "lag_deg": (5.4, 0.05), "vlow_max_mv": (78.5, 1.0)},
     "lag_missing_edge": {"lag_deg": None, "lag_p_deg": None},
+    "lag_duty_off": {"duty": (0.410, 0.001), "lag_deg": None, "lag_p_deg": None, "lag_n_deg": None},
+    "lag_vpeak_off": {"vpeak": (2.53, 0.001), "lag_deg": None, "lag_p_deg": None, "lag_n_deg": None},
 }
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")

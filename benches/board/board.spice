@@ -28,7 +28,7 @@ Xbond_x lx lx_board bond
 
 * Output capacitor and load, fed through the sense source of the testbench
 .subckt output_load load
-Cload load esr 1u
+Cload load esr {cload}
 Resr esr 0 10m
 Rload load 0 {rl}
 .ends output_load

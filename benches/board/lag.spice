@@ -1,19 +1,15 @@
 * Synchronizer lag against the differential V2 crossings
 
+.save v(v2) v(ac_p) v(ac_n) v(ps_p) v(ps_n) i(vsense_i2) v(supply) v(xdut.gn) v(duty) v(peak) v(vd)
++ v(duty_target) v(vpeak_target)
+
 .control
-set num_threads=1
-save v(v2) v(ac_p) v(ac_n) v(ps_p) v(ps_n) i(vsense_i2) v(supply) v(xdut.gn) v(duty) v(peak) v(vd)
-
-* Run 40 us, at most 70000 time points
-stop after 70000
-tran 1n 40u 0 10n
-
 * Take four crossings of each kind near the end of the run
 let tend = time[length(time)-1]
 let failed = 0
-if tend < 39.9u
+if tend < run_stop - 0.1u
   let failed = 1
-  echo "note: the run stopped at its point budget"
+  echo "note: the run stopped short of its end"
 end
 let t1 = tend - 9.2u
 let half = 0.5 * v(supply)[0]
@@ -110,6 +106,18 @@ let duty = duty_mean
 let vpeak = vpeak_mean
 echo "duty = $&duty"
 echo "vpeak = $&vpeak"
+
+* Refuse a lag taken off the row's operating point
+let duty_target = v(duty_target)[0]
+let vpeak_target = v(vpeak_target)[0]
+if abs(duty - duty_target) > 0.005
+  let failed = 1
+  echo "note: duty is off its target"
+end
+if abs(vpeak / vpeak_target - 1) > 0.01
+  let failed = 1
+  echo "note: vpeak is off its target"
+end
 if failed < 0.5
   echo "lag_p_deg = $&lag_p_deg"
   echo "lag_n_deg = $&lag_n_deg"
@@ -119,7 +127,7 @@ echo "vlow_max_mv = $&vlow_max_mv"
 echo "il_cross_min_ma = $&il_cross_min_ma"
 echo "il_cross_max_ma = $&il_cross_max_ma"
 if failed > 0.5
-  echo "note: a crossing or an edge was not found, no lag printed"
+  echo "note: no lag printed"
 else
   echo "lag_deg = $&lag_deg"
 end

@@ -1,26 +1,19 @@
 * Steady-state measures of the whole circuit
 
+.save v(v2) i(vsense_i2) v(load) v(pin) v(pout) v(duty) v(peak) v(vd) i(vsense_vdd) v(xdut.gn)
++ v(threshold) v(duty_target) v(vpeak_target) v(settle_tau)
+
 .control
-set num_threads=1
-save v(v2) i(vsense_i2) v(load) v(pin) v(pout) v(duty) v(peak) v(vd) i(vsense_vdd) v(xdut.gn) v(threshold) v(duty_target) v(vpeak_target)
-
-* Run 80 us, at most 120000 time points
-* A normal run takes 55000 to 66000 accepted points, and a run that stops short prints no
-* figure. Rejected points are not counted, so a run that stalls on them still runs to the
-* time-out.
-stop after 120000
-tran 1n 80u 0 10n
-
 * Take the final ten V2 periods and the ten before them
 let tend = time[length(time)-1]
 let t1 = tend - 20u
 let t0 = tend - 40u
 let settled = 1
-if tend < 79.9u
+if tend < run_stop - 0.1u
   let settled = 0
   let t0 = 0
   let t1 = tend / 2
-  echo "note: the run stopped at its point budget, no figure printed"
+  echo "note: the run stopped short of its end, no figure printed"
 end
 meas tran vout_last avg v(load) from=$&t1 to=$&tend
 meas tran vout_prev avg v(load) from=$&t0 to=$&t1
@@ -45,6 +38,11 @@ let pwm_cycles = mean(rising * inside) * length(rising)
 let duty_target = v(duty_target)[0]
 let vpeak_target = v(vpeak_target)[0]
 let drift_pct = (vout_last - vout_prev) / vout_prev * 100
+let settle_tau = v(settle_tau)[0]
+let drift_limit_pct = exp(20u / settle_tau) - 1
+if drift_limit_pct > 0.25
+  let drift_limit_pct = 0.25
+end
 let duty = duty_mean
 let vd = vd_mean
 let vpeak = vpeak_mean
@@ -61,7 +59,8 @@ if abs(vpeak / vpeak_target - 1) > 0.01
   let settled = 0
   echo "note: vpeak is off its target, no figure printed"
 end
-if abs(drift_pct) > 0.25
+echo "drift_limit_pct = $&drift_limit_pct"
+if abs(drift_pct) > drift_limit_pct
   let settled = 0
   echo "note: vout has not settled, no figure printed"
 end

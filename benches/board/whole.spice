@@ -5,7 +5,7 @@
 .include spice/retimedrectifier.spice
 .include benches/board/board.spice
 
-.param lboost=4.7u dcr=0.1
+.param lboost=4.7u dcr=0.1 cload=1u
 
 * Tighten the time-step control
 * With the default truncation tolerance the simulator steps over the PWM latch's reset in one
@@ -17,12 +17,17 @@
 * still stalled until signoff's time-out with this setting, so it does not bound a run alone.
 .options delmin=1e-14
 
-* Bench loop settings
-.param duty_gain=5e4 amplitude_gain=4e4 amplitude_proportional=0.3 settle_start=25u
+* Bench start and loop settings
+* The transmitter ramps up over tx_ramp, and vout is held at its start value until settle_start.
+* The duty loop runs from loop_start and the amplitude loop from amplitude_start, once the
+* resonators have built up.
+.param tx_ramp=4u loop_start=6u amplitude_start=12u settle_start=20u
+.param duty_gain=1.2e5 amplitude_gain=2e4
 
 * Targets for the bench loops
 Vduty_target duty_target 0 {dduty}
 Vvpeak_target vpeak_target 0 {vpeak}
+Vsettle_tau settle_tau 0 {rl*cload}
 
 * Supplies, each through its source resistance
 Vsupply supply 0 {vdd}
@@ -63,27 +68,29 @@ Xthreshold threshold threshold 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 
 
 * Duty trim loop
 * Integrates the error between MN's duty at its threshold and the target into vd, as a bench
-* controller would. It starts after pwm_en so that it does not wind up.
-Rduty duty duty_filtered 5k
-Cduty duty_filtered 0 1n
-Bvd_loop 0 vd_loop i={duty_gain}*(v(duty_target)-v(duty_filtered))*(time>{settle_start})
+* controller would. It starts once the resonators have built up, because the duty of the first
+* pulses at a small V2 would wind it up.
+Rduty_1 duty duty_1 1k
+Cduty_1 duty_1 0 1n
+Rduty_2 duty_1 duty_filtered 1k
+Cduty_2 duty_filtered 0 1n
+Bvd_loop 0 vd_loop i={duty_gain}*(v(duty_target)-v(duty_filtered))*(time>{loop_start})
 Cvd_loop vd_loop 0 1
 .ic v(vd_loop)={0.8*dduty-0.02}
 Bvd vd_source 0 v=max(0, min(0.56, v(vd_loop)))
 Rvd vd_source vd 1k
 
 * Transmitter amplitude loop
-* A proportional-integral loop sets the effective peak of V2, pi/2 times its rectified mean, to
-* the corner's vpeak. Two 2 us poles take out the ripple at twice the link frequency, so that
-* the proportional path does not modulate the transmitter.
+* An integral loop trims the effective peak of V2, pi/2 times its rectified mean, to the corner's
+* vpeak, as a transmitter's power control would. Two 2 us poles take out the ripple at twice the
+* link frequency. The loop starts from the amplitude that the bench expects, so it only trims.
 Rpeak_1 peak peak_1 2k
 Cpeak_1 peak_1 0 1n
 Rpeak_2 peak_1 peak_filtered 2k
 Cpeak_2 peak_filtered 0 1n
-Bamplitude_loop 0 amplitude_integral i={amplitude_gain}*(v(vpeak_target)-v(peak_filtered))*(time>{settle_start})
+Bamplitude_loop 0 amplitude_integral i={amplitude_gain}*(v(vpeak_target)-v(peak_filtered))*(time>{amplitude_start})
 Camplitude_loop amplitude_integral 0 1
 .ic v(amplitude_integral)={vpeak/amplitude_ratio}
-Bamplitude amplitude 0 v=v(amplitude_integral)+{amplitude_proportional}*(v(vpeak_target)-v(peak_filtered))*(time>{settle_start})
-Btransmitter tx 0 v=v(amplitude)*sin(2*pi*500k*time)
+Btransmitter tx 0 v=v(amplitude_integral)*min(1, time/{tx_ramp})*sin(2*pi*500k*time)
 
 .include benches/board/probes.spice

@@ -19,7 +19,15 @@ Xdut stand_in
 Vduty duty 0 0.4
 Vpeak peak 0 2.5
 Vvd vd 0 0.3
+Vduty_target duty_target 0 0.40
+Vvpeak_target vpeak_target 0 2.5
 Bv2 v2 0 v=v(ac_p)-v(ac_n)
 
+* Run length and the time points allowed for each 2 us section
+.control
+let run_stop = 40u
+let section_points = 6000
+.endc
+.include benches/board/transient.spice
 .include benches/board/lag.spice
 .end

@@ -29,7 +29,15 @@ Vsense_vdd supply vdd 0
 Rquiescent vdd 0 30k
 Vduty_target duty_target 0 0.40
 Vvpeak_target vpeak_target 0 2.5
+Vsettle_tau settle_tau 0 50u
 
 .include benches/board/probes.spice
+
+* Run length and the time points allowed for each 2 us section
+.control
+let run_stop = 80u
+let section_points = 6000
+.endc
+.include benches/board/transient.spice
 .include benches/board/measure.spice
 .end
