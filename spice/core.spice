@@ -1,4 +1,7 @@
 * Synchronizer and comparator core
+.include sync.spice
+.include pwm_comparator.spice
+
 .subckt core ac_p ac_n ramp vd vdd vbn ps_p ps_n vcomp vss
 
 * Synchronizer pair

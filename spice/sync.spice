@@ -29,8 +29,6 @@ XM1 vd1 vd1 vin vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps
 * terminal at -0.6 to -0.8 V.
 XS1 vc oc vd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC vc vin sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* Estimated bottom-plate parasitic of C
-CPC vin vss 15f
 
 * Trip pair M2 and M3
 * M2 matches M1, so at vin = 0 it carries Ib1 against the 6 uA of M3.
