@@ -41,5 +41,15 @@ blocks: setup
 	done
 	python3 scripts/block_table.py build/blocks > doc/block-results.md
 
+.PHONY: layout layout-image
+
+# Draw the core into build/gds/core.gds
+layout:
+	$${PYTHON_EXE:-python3} layout/core.py build/gds/core.gds
+
+# Draw the core's image for the documents
+layout-image: layout
+	$${PYTHON_EXE:-python3} layout/image.py build/gds/core.gds doc/core-layout.png $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 clean:
 	rm -rf build

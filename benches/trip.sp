@@ -1,7 +1,5 @@
 * Synchronizer trip voltage
 .include spice/bias.spice
-.include spice/sync.spice
-.include spice/pwm_comparator.spice
 .include spice/core.spice
 
 * Supply and bias

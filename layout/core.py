@@ -24,10 +24,10 @@ VIA_REACH = 160
 TAP_HEIGHT = 410
 TAP_OFFSET = 800
 RULES = {
-    False: {"inner": 330, "end": 310, "extension": 150, "gap": 500, "well": 300},
-    True: {"inner": 470, "end": 380, "extension": 200, "gap": 800, "well": 500},
+    False: {"inner": 330, "end": 310, "extension": 250, "gap": 500, "well": 300},
+    True: {"inner": 470, "end": 380, "extension": 250, "gap": 800, "well": 500},
 }
-SEGMENT_GAP = {"n": 1500, "p": 3000}
+SEGMENT_GAP = {"n": 1500, "p": 4500}
 PAD = 330
 
 

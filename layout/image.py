@@ -1,0 +1,13 @@
+# Core layout image
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(sys.argv[3])
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 800, 1000)
+print(f"image: {gds} drawn into {png}")
