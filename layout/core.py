@@ -23,6 +23,8 @@ SPINE_PITCH = 420
 VIA_REACH = 160
 TAP_HEIGHT = 410
 TAP_OFFSET = 800
+# Gates reach 0.25 um past their diffusion at both ends, so each gate's poly licon keeps the
+# 0.235 um from p-diffusion that Magic asks (licon.9 with psdm.5a).
 RULES = {
     False: {"inner": 330, "end": 310, "extension": 250, "gap": 500, "well": 300},
     True: {"inner": 470, "end": 380, "extension": 250, "gap": 800, "well": 500},
@@ -118,7 +120,7 @@ def mosfet(group, kind, x, top, w, l, drain, gate, source, fingers=1):
             gates.append(left_edge)
             left_edge += l
 
-    # Gate fingers and their bar
+    # Draw the gate fingers and their bar
     extension = rules["extension"]
     for gate_x in gates:
         group.box("poly", gate_x, bottom - extension, gate_x + l, top + extension)
@@ -157,12 +159,12 @@ def mim(group, x, y, size, top_net, bottom_net):
         for row in range(count):
             group.square("via3", start + column * step, snap(y + (size - (count - 1) * step) / 2) + row * step, 100)
 
-    # Bottom plate to met1
+    # Bring the bottom plate down to met1
     bottom_x = x + 400
     group.box("met3", bottom_x - 300, y - 1400, bottom_x + 300, y - 200)
     stack_down(group, bottom_x, y - 1100, bottom_net)
 
-    # Top plate out over an island of met3
+    # Lead the top plate out over a met3 island
     top_x = x + size - 400
     group.box("met4", top_x - 300, y - 2600, top_x + 300, y + 1000)
     group.box("met3", top_x - 300, y - 2600, top_x + 300, y - 2000)
@@ -182,6 +184,8 @@ def poly_resistor(group, x, y, length, first, second):
     head = 2160
     half = 175
     group.box("poly", x, y - half, x + 2 * head + length, y + half)
+    # Keep the resistor marker to the body alone: Magic measures l over the marker, and one that
+    # reaches into the heads reads 0.16 um too long.
     group.box("polyres", x + head, y - half, x + head + length, y + half)
     for start, net in ((x, first), (x + head + length, second)):
         group.box("licon", start + 80, y - 95, start + head - 80, y + 95)
@@ -269,7 +273,7 @@ class Block:
             below = [t for t in placed.terminals if t[3] > 0]
             cursor = placed.extent()[3]
 
-        # Spines on the left
+        # Run a met1 spine on the left for each net with several tracks or a port
         extent = self.group.extent()
         self.spines = {}
         spine_nets = sorted(net for net in self.tracks if len(self.tracks[net]) > 1 or net in ports)
@@ -295,7 +299,7 @@ class Block:
             for y, x1, x2 in tracks:
                 self.group.box("met2", x1 - VIA_REACH, y - TRACK // 2, x2 + VIA_REACH, y + TRACK // 2)
 
-        # Guard ring of substrate taps
+        # Ring the block with substrate taps
         self.guard_ring(ring_inner, "vss", port_side)
 
     def stub_all(self, terminals):
@@ -313,7 +317,7 @@ class Block:
         for box in sides:
             self.group.box("tap", *box)
             self.group.box("psdm", box[0] - 125, box[1] - 125, box[2] + 125, box[3] + 125)
-        # Licons along each side, li over them
+        # Put licons along each side, li over them
         for bx1, by1, bx2, by2 in sides[:2]:
             centre = (by1 + by2) // 2
             count = (bx2 - bx1 - 400) // 1000 + 1
@@ -342,6 +346,7 @@ def top_row(parts):
 # Synchronizer
 
 def sync_block():
+    # Interleave M1 (A) and M2 (B) in common centroid between dummies
     array = []
     for letter in "DABBAABBAD":
         array.append({"D": ("nfet_01v8", 4000, 1000, "vss", "vss", "vss"),
@@ -383,6 +388,7 @@ def comparator_block():
         ("pfet_01v8", 1500, 2000, "tail", "pref", "vdd", 8),
         ("pfet_01v8", 1500, 2000, "o2", "pref", "vdd", 4),
         ("pfet_01v8", 1000, 150, "out", "o2", "vdd")], "p", "vdd")
+    # Cross the input pair's fingers over two rows
     one = ("pfet_01v8", 10000, 150, "d1", "inm", "tail")
     two = ("pfet_01v8", 10000, 150, "d2", "inp", "tail")
     quad_low = device_row([one, two], "p", "vdd")
@@ -399,6 +405,8 @@ def draw_block(layout, block):
     cell = layout.create_cell(block.name)
     for layer, x1, y1, x2, y2 in block.group.boxes:
         cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(x1, y1, x2, y2))
+    box = cell.dbbox()
+    print(f"core: {block.name} drawn, {box.width():.2f} x {box.height():.2f} um, {len(block.tracks)} nets on tracks")
     return cell
 
 
@@ -411,7 +419,7 @@ def build(path):
     sync_cell = draw_block(layout, sync)
     comparator_cell = draw_block(layout, comparator)
 
-    # Synchronizers mirrored about x = 0, comparator under them
+    # Mirror the synchronizers about x = 0 and put the comparator under them
     sync_right = sync.ring[2]
     sync_bottom = sync.ring[1] - 200
     comparator_centre = (comparator.ring[0] + comparator.ring[2]) // 2
