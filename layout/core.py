@@ -252,9 +252,9 @@ class Block:
         self.tracks = {}
         cursor = 0
         below = []
-        for row in rows:
+        for row in rows + [None]:
             up = [t for t in below if t[3] > 0]
-            down = [t for t in row.terminals if t[3] < 0]
+            down = [t for t in row.terminals if t[3] < 0] if row else []
             cursor += 400
             for half in (up, down):
                 for net in sorted({t[0] for t in half}, key=lambda n: min(t[1] for t in half if t[0] == n)):
@@ -263,6 +263,9 @@ class Block:
                     self.tracks.setdefault(net, []).append([y, min(xs), max(xs)])
                     cursor += TRACK_PITCH
                 cursor += 200
+            if row is None:
+                self.stub_all(up)
+                break
             lowest = min(b[2] for b in row.boxes if b[0] in ("poly", "li", "met3", "met4", "met2", "capm", "rpm"))
             dy = cursor + 300 - lowest
             placed = Group()
@@ -389,13 +392,16 @@ def comparator_block():
         ("pfet_01v8", 1500, 2000, "o2", "pref", "vdd", 4),
         ("pfet_01v8", 1000, 150, "out", "o2", "vdd")], "p", "vdd")
     # Cross the input pair's fingers over two rows
-    one = ("pfet_01v8", 10000, 150, "d1", "inm", "tail")
-    two = ("pfet_01v8", 10000, 150, "d2", "inp", "tail")
+    one = ("pfet_01v8", 5000, 150, "d1", "inm", "tail", 2)
+    two = ("pfet_01v8", 5000, 150, "d2", "inp", "tail", 2)
     quad_low = device_row([one, two], "p", "vdd")
     quad_high = device_row([two, one], "p", "vdd")
-    passives = top_row([lambda group: poly_resistor(group, 0, 3000, 3000, "d1", "cz"),
-                        lambda group: mim(group, 9000, 3000, 3000, "cz", "o2")])
-    return Block("pwm_comparator", [nmos, pmos, quad_low, quad_high, passives],
+
+    # Put Rz and Cc beside the upper half of the quad
+    right = quad_high.extent(["nwell"])[2]
+    poly_resistor(quad_high, right + 2000, -1500, 3000, "d1", "cz")
+    mim(quad_high, right + 12000, -3500, 3000, "cz", "o2")
+    return Block("pwm_comparator", [nmos, pmos, quad_low, quad_high],
                  ["inp", "inm", "vdd", "vbn", "out", "vss"], 1)
 
 

@@ -15,9 +15,10 @@ XMT tail pref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=8 ad=1.74 as=2.18 pd=1
 * At ss_cold a PMOS of L = 0.5 needs VSG of 1.1 V, which leaves the tail no
 * headroom at 1.62 V with an input at 0.45 V. L = 0.15 lowers the threshold
 * by about 0.25 V, and W = 20 keeps the pair in weak inversion. The offset
-* this costs (sigma about 5 mV) is trimmed out with vd.
-XM1 d1 inm tail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XM2 d2 inp tail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* this costs (sigma about 5 mV) is trimmed out with vd. Four fingers of 5 um,
+* drawn as a cross-quad of two-finger units, each with its drain in the middle.
+XM1 d1 inm tail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32
+XM2 d2 inp tail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32
 
 * NMOS mirror load
 * L = 1 for matching, W = 2 to keep the pole at d2 well above the loop.
