@@ -5,19 +5,20 @@ CORES := $(shell nproc)
 CORNER ?= tt
 BLOCK_BENCHES := bridge switches syncblock comparator ramp
 CORNERS := tt ss_cold ff_hot
+LAYOUT_PYTHON = $(shell for python in $${PYTHON_EXE:-} python3; do $$python -c 'import klayout.db' 2>/dev/null && echo $$python && break; done)
 
-.PHONY: setup main test measure-tests signoff blocks clean
+.PHONY: setup main test measure-tests signoff blocks layout layout-image clean
 
 # Install what the benches and tests need
 setup:
 	@bash scripts/setup.sh
 
 # Run the whole rectifier at D = 0.40, RL = 50 ohm
-main: setup
+main: setup layout
 	signoff sim $(CONFIG) d40_rl50 --corner $(CORNER)
 
-# Run the measure tests, then sign-off on every configuration
-test: setup measure-tests signoff
+# Run the measure tests, draw the core, then sign-off on every configuration
+test: setup measure-tests layout signoff
 
 measure-tests:
 	python3 tests/run_tests.py
@@ -41,15 +42,13 @@ blocks: setup
 	done
 	python3 scripts/block_table.py build/blocks > doc/block-results.md
 
-.PHONY: layout layout-image
-
 # Draw the core into build/gds/core.gds
 layout:
-	$${PYTHON_EXE:-python3} layout/core.py build/gds/core.gds
+	$(LAYOUT_PYTHON) layout/core.py build/gds/core.gds
 
 # Draw the core's image for the documents
 layout-image: layout
-	$${PYTHON_EXE:-python3} layout/image.py build/gds/core.gds doc/core-layout.png $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	$(LAYOUT_PYTHON) layout/image.py build/gds/core.gds doc/core-layout.png $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 clean:
 	rm -rf build

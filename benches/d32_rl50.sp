@@ -3,15 +3,14 @@ Whole rectifier at D = 0.32, RL = 50 ohm
 .include spice/bias.spice
 .include spice/bridge.spice
 .include spice/switches.spice
-.include spice/sync.spice
-.include spice/pwm_comparator.spice
+.include spice/core.spice
 .include spice/ramp.spice
 .include spice/deadtime.spice
 .include spice/level_shifter.spice
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 
-.param dduty=0.32 rl=50 mstart=0.90 amplitude_ratio=1.69
+.param dduty=0.32 rl=50 mstart=0.90 amplitude_ratio=1.69 hold_ramp=6u
 .include benches/board/whole.spice
 
 * Run length and the time points allowed for each 2 us section

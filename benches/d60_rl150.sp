@@ -3,15 +3,14 @@ Whole rectifier at D = 0.60, RL = 150 ohm
 .include spice/bias.spice
 .include spice/bridge.spice
 .include spice/switches.spice
-.include spice/sync.spice
-.include spice/pwm_comparator.spice
+.include spice/core.spice
 .include spice/ramp.spice
 .include spice/deadtime.spice
 .include spice/level_shifter.spice
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 
-.param dduty=0.60 rl=150 mstart=1.45 amplitude_ratio=1.56
+.param dduty=0.60 rl=150 mstart=1.45 amplitude_ratio=1.56 hold_ramp=10u
 .include benches/board/whole.spice
 
 * Run length and the time points allowed for each 2 us section

@@ -13,6 +13,12 @@ if [ ${#missing[@]} -gt 0 ]; then
   DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${missing[@]}"
 fi
 
+# Install the klayout Python module where no Python has it
+if ! "${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null && ! python3 -c 'import klayout.db' 2>/dev/null; then
+  echo "setup: installing the klayout Python module"
+  python3 -m pip install -q klayout
+fi
+
 # Check the sign-off command and the PDK
 if ! command -v signoff >/dev/null; then
   echo "setup: the signoff command is missing; it is part of the machine, not of this project" >&2
@@ -22,4 +28,4 @@ if [ ! -d "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined" ]; then
   echo "setup: sky130A is missing under ${PDK_ROOT:-/opt/pdk}" >&2
   exit 1
 fi
-echo "setup: ngspice, python3, signoff and sky130A are present"
+echo "setup: ngspice, python3 with klayout, signoff and sky130A are present"

@@ -100,8 +100,10 @@ let lag_deg = lag_p_deg
 if lag_n_deg > lag_deg
   let lag_deg = lag_n_deg
 end
-meas tran duty_mean avg v(duty) from=$&t1 to=$&tend
-meas tran vpeak_mean avg v(peak) from=$&t1 to=$&tend
+* Take duty and VPEAK over the final five V2 periods, a whole number of PWM periods
+let t_window = tend - 10u
+meas tran duty_mean avg v(duty) from=$&t_window to=$&tend
+meas tran vpeak_mean avg v(peak) from=$&t_window to=$&tend
 let duty = duty_mean
 let vpeak = vpeak_mean
 echo "duty = $&duty"
