@@ -8,9 +8,13 @@
 .include spice/drive.spice
 .include spice/switches.spice
 
-.param vrect=1.6
-.param voutstart=2.55
+* Operating point of one run
+* vrect follows the held vout, so the inductor stays in continuous conduction over the three
+* periods of a run (50 to 190 mA mean at tt, rising with vout).
+.param voutheld=2.55
+.param rectratio=0.59
 .param istart=0.09
+.param vrect={max(rectratio * voutheld + 0.1, 0.75)}
 
 * Supplies and bias
 Vsupply supply 0 {vdd}
@@ -26,9 +30,9 @@ Vpwm pwmsrc 0 pulse(0 {vdd} 100n 1n 1n 399n 1u)
 Rpwm pwmsrc pwm 100
 
 * Boost stage
-* vrect starts high enough to set about 90 mA in L at the operating point, then steps to
-* its DC value, so that the inductor begins near its steady current.
-Vrect rectsrc 0 pwl(0 {voutstart + istart * 1.0} 20n {vrect})
+* vrect starts high enough to set about 90 mA in L at the operating point, with MP on, then
+* steps to its DC value, so that the inductor begins near its steady current.
+Vrect rectsrc 0 pwl(0 {voutheld + istart * 1.0} 20n {vrect})
 Rrect rectsrc rect 0.3
 Lboost rect lxl 4.7u
 Rdcr lxl lx 0.1
@@ -38,7 +42,11 @@ Xdrive pwm vdd vdrv vout vhi gn gp vbn 0 drive
 Cload vout esr 1u
 Resr esr 0 10m
 Rload vout 0 50
-.ic v(vout)={voutstart}
+
+* Hold vout
+* A stiff source beside CL holds each run at its vout, as a large CL would over a few periods.
+Vhold holdsrc 0 {voutheld}
+Rhold holdsrc vout 0.1
 
 * Threshold replicas
 * Each device is held at 0.1 uA times W/L, the usual constant-current threshold, so the
@@ -49,79 +57,196 @@ Vthsource thsource 0 2.5
 Ithp thp 0 2u
 XTHP thp thp thsource thsource sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.save v(gn) v(gp) v(vout) v(thn) v(thp) v(thsource) i(vmeasure) i(vsupply) i(vdriver)
-
 .control
 set num_threads=1
-tran 0.05n 16u
 
-* Find the thresholds
-let vth_mn_v = v(thn)[0]
-let vth_mp_v = v(thsource)[0] - v(thp)[0]
-echo "vth_mn_v = $&vth_mn_v"
-echo "vth_mp_v = $&vth_mp_v"
-let mn_drive = v(gn) - vth_mn_v
-let mp_drive = v(vout) - v(gp) - vth_mp_v
+* Start the worst-case figures
+set shortest = 1000
+set longest = -1000
+set missing = 0
+set shoot_worst = 0
+set vhi_error_worst = 0
+set vhi_dip_worst = 0
+set lx_over_vout_worst = -1000
+set lx_over_well_worst = -1000
+set idd_worst = 0
+set pnp_worst = -1000
+set passive_edges = 4
+set passive_shoot_worst = 0
 
-* Measure both edges over the last six periods
-let shortest = 1000
-let longest = -1
-let found = 0
-let period = 10
-while period < 16
-  let start = period * 1u
-  let tmpoff = -1
-  let tmnon = -1
-  let tmnoff = -1
-  let tmpon = -1
-  meas tran tmpoff when mp_drive=0 fall=1 td=$&start
-  meas tran tmnon when mn_drive=0 rise=1 td=$&start
-  meas tran tmnoff when mn_drive=0 fall=1 td=$&start
-  meas tran tmpon when mp_drive=0 rise=1 td=$&start
-  if tmpoff > 0 & tmnon > 0 & tmnoff > 0 & tmpon > 0
-    let rising = (tmnon - tmpoff) * 1e9
-    let falling = (tmpon - tmnoff) * 1e9
-    echo "period $&period: MP off to MN on $&rising ns, MN off to MP on $&falling ns"
-    if rising < shortest
-      let shortest = rising
+* Run each vout for three periods and measure the last two
+* At 0.3 and 0.6 V, below MP's threshold (passive start-up), MP's channel cannot be turned on,
+* so only MN's edges, the shoot-through current and vhi are judged there. The points from
+* 1.2 V up give the non-overlap figures, and every one of them must show both edges.
+foreach voutheld 0.3 0.6 1.2 1.6 1.8 2.0 2.55 3.6 4.8
+  alterparam voutheld = $voutheld
+  reset
+
+  * Save the measured nodes and bound the run by points
+  * delete also clears the save list, so the list is given again each time.
+  delete all
+  save v(gn) v(gp) v(vout) v(vdd) v(vhi) v(lx) v(xswitches.well) v(thn) v(thp) v(thsource)
+  save i(vmeasure) i(vsupply) i(vdriver) i(lboost) @q.xswitches.xqlx.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]
+  stop after 25000
+  tran 0.05n 3u 0 0.2n
+
+  * Check the run and find the thresholds
+  let tend = time[length(time)-1]
+  let vth_mn_v = v(thn)[0]
+  let vth_mp_v = v(thsource)[0] - v(thp)[0]
+  let mn_drive = v(gn) - vth_mn_v
+  let mp_drive = v(vout) - v(gp) - vth_mp_v
+  let window = time ge 1u
+  let passive = $voutheld lt 1
+
+  * Find every threshold crossing of both gates
+  * A crossing is interpolated between two points, and 10 s stands for none.
+  let points = length(time)
+  let t0 = time[0,points-2]
+  let t1 = time[1,points-1]
+  let a0 = mp_drive[0,points-2]
+  let a1 = mp_drive[1,points-1]
+  let up = (a0 le 0) * (a1 gt 0)
+  let down = (a0 gt 0) * (a1 le 0)
+  let cross = t0 + (t1 - t0) * a0 / (a0 - a1 + (a0 eq a1))
+  let mp_up = up * cross + (1 - up) * 10
+  let mp_down = down * cross + (1 - down) * 10
+  let a0 = mn_drive[0,points-2]
+  let a1 = mn_drive[1,points-1]
+  let up = (a0 le 0) * (a1 gt 0)
+  let down = (a0 gt 0) * (a1 le 0)
+  let cross = t0 + (t1 - t0) * a0 / (a0 - a1 + (a0 eq a1))
+  let mn_up = up * cross + (1 - up) * 10
+  let mn_down = down * cross + (1 - down) * 10
+
+  * Measure both edges in each period
+  let found = 0
+  let mn_found = 0
+  let period = 1
+  while period < 3
+    let start = period * 1u
+    let finish = start + 1u
+    let tmpoff = vecmin(mp_down + 10 * (mp_down lt start))
+    let tmnon = vecmin(mn_up + 10 * (mn_up lt start))
+    let tmnoff = vecmin(mn_down + 10 * (mn_down lt tmnon))
+    let tmpon = vecmin(mp_up + 10 * (mp_up lt tmpoff))
+    if tmnoff < finish
+      let mn_found = mn_found + 2
+      let mn_on_ns = (tmnoff - tmnon) * 1e9
+      echo "vout $voutheld V, period $&period: MN on for $&mn_on_ns ns"
     end
-    if falling < shortest
-      let shortest = falling
+    if tmpoff < finish & tmnoff < finish & tmpon < finish
+      let rising = (tmnon - tmpoff) * 1e9
+      let falling = (tmpon - tmnoff) * 1e9
+      echo "vout $voutheld V, period $&period: MP off to MN on $&rising ns, MN off to MP on $&falling ns"
+      if rising < $shortest
+        set shortest = "$&rising"
+      end
+      if falling < $shortest
+        set shortest = "$&falling"
+      end
+      if rising > $longest
+        set longest = "$&rising"
+      end
+      if falling > $longest
+        set longest = "$&falling"
+      end
+      let found = found + 1
     end
-    if rising > longest
-      let longest = rising
-    end
-    if falling > longest
-      let longest = falling
-    end
-    let found = found + 1
+    let period = period + 1
   end
-  let period = period + 1
+
+  * Report the shoot-through current
+  * Current from vout into lx is counted only while both gates are past their thresholds,
+  * so that MP's drain displacement current at the lx edges is left out.
+  let overlap = window * (mn_drive gt 0) * (mp_drive gt 0)
+  let shoot_ma = vecmax(-i(vmeasure) * overlap) * 1e3 + 0
+  echo "vout $voutheld V: shoot-through $&shoot_ma mA"
+
+  * Compare vhi with max(vout, vdd)
+  let vhigher = (v(vout) gt v(vdd)) * v(vout) + (v(vout) le v(vdd)) * v(vdd)
+  let vhi_error = v(vhi) - vhigher
+  meas tran vhi_error_avg avg vhi_error from=1u to=$&tend
+  let vhi_error_mv = abs(vhi_error_avg) * 1e3
+  let vhi_dip_mv = -vecmin(vhi_error * window + (1 - window)) * 1e3
+  echo "vout $voutheld V: vhi off max(vout, vdd) by $&vhi_error_mv mV mean, $&vhi_dip_mv mV lowest"
+
+  * Report lx against vout and MP's well
+  let lx_over_vout_v = vecmax((v(lx) - v(vout)) * window)
+  let lx_over_well_v = vecmax((v(lx) - v(xswitches.well)) * window)
+  meas tran il_ma avg i(lboost) from=1u to=$&tend
+  let il_ma = il_ma * 1e3
+  let pnp_current = @q.xswitches.xqlx.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]
+  meas tran pnp_charge integ pnp_current from=1u to=$&tend
+  let pnp_pc = -pnp_charge * 1e12 / ((tend - 1u) / 1u)
+  echo "vout $voutheld V: lx over vout $&lx_over_vout_v V, lx over the well $&lx_over_well_v V, mean IL $&il_ma mA"
+  echo "vout $voutheld V: substrate charge from MP's PNP $&pnp_pc pC per period"
+
+  * Report the supply currents
+  meas tran vdd_avg avg i(vsupply) from=1u to=$&tend
+  meas tran vdrv_avg avg i(vdriver) from=1u to=$&tend
+  let idd_ua = -vdd_avg * 1e6
+  let idrv_ua = -vdrv_avg * 1e6
+  echo "vout $voutheld V: vdd $&idd_ua uA, vdrv $&idrv_ua uA"
+
+  * Keep the worst figures
+  if tend < 2.999u
+    echo "vout $voutheld V: the run stopped at its point budget"
+    set missing = 1
+  end
+  if vhi_error_mv > $vhi_error_worst
+    set vhi_error_worst = "$&vhi_error_mv"
+  end
+  if vhi_dip_mv > $vhi_dip_worst
+    set vhi_dip_worst = "$&vhi_dip_mv"
+  end
+  if lx_over_vout_v > $lx_over_vout_worst
+    set lx_over_vout_worst = "$&lx_over_vout_v"
+  end
+  if lx_over_well_v > $lx_over_well_worst
+    set lx_over_well_worst = "$&lx_over_well_v"
+  end
+  if pnp_pc > $pnp_worst
+    set pnp_worst = "$&pnp_pc"
+  end
+  if idd_ua > $idd_worst
+    set idd_worst = "$&idd_ua"
+  end
+  if passive
+    if mn_found < $passive_edges
+      set passive_edges = "$&mn_found"
+    end
+    if shoot_ma > $passive_shoot_worst
+      set passive_shoot_worst = "$&shoot_ma"
+    end
+  else
+    if found < 2
+      echo "vout $voutheld V: edges found in $&found of 2 periods"
+      set missing = 1
+    end
+    if shoot_ma > $shoot_worst
+      set shoot_worst = "$&shoot_ma"
+    end
+  end
 end
 
-* Report the shoot-through current
-* Current from vout into lx is counted only while both gates are past their thresholds,
-* so that MP's drain displacement current at the lx edges is left out.
-let overlap = (time ge 10u) * (mn_drive gt 0) * (mp_drive gt 0)
-let shoot_through_ma = vecmax(-i(vmeasure) * overlap) * 1e3 + 0
-echo "shoot_through_ma = $&shoot_through_ma"
-
-* Report the supply currents
-meas tran vdd_avg avg i(vsupply) from=10u to=16u
-meas tran vdrv_avg avg i(vdriver) from=10u to=16u
-let idd_ua = -vdd_avg * 1e6
-let idrv_ua = -vdrv_avg * 1e6
-echo "idd_ua = $&idd_ua"
-echo "idrv_ua = $&idrv_ua"
-
-* Report when every edge was found
-if found = 6
-  let nonoverlap_min_ns = shortest
-  let nonoverlap_max_ns = longest
-  echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
-  echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
+* Print the figures over every vout
+echo "vth_mn_v = $&vth_mn_v"
+echo "vth_mp_v = $&vth_mp_v"
+echo "shoot_through_ma = $shoot_worst"
+echo "vhi_error_mv = $vhi_error_worst"
+echo "vhi_dip_mv = $vhi_dip_worst"
+echo "lx_over_vout_v = $lx_over_vout_worst"
+echo "lx_over_well_v = $lx_over_well_worst"
+echo "pnp_charge_pc = $pnp_worst"
+echo "idd_ua = $idd_worst"
+echo "passive_mn_edges = $passive_edges"
+echo "passive_shoot_through_ma = $passive_shoot_worst"
+if $missing = 0
+  echo "nonoverlap_min_ns = $shortest"
+  echo "nonoverlap_max_ns = $longest"
 else
-  echo "edges found in $&found of 6 periods"
+  echo "note: a vout gave no edges or stopped short, so no non-overlap figure is printed"
 end
 .endc
 

@@ -1,5 +1,5 @@
 * Gate drivers
-.subckt gate_driver n_on_b p_off_hi vdd vdrv vhi vout gn gp mn_off mp_off vss
+.subckt gate_driver n_on_b p_off_hi vdd vdrv vhi vout use_vout_b use_vdd_b gn gp mn_off mp_off vss
 
 * MN chain from vdrv
 * taper of 4 up to a last stage sized for the 17 pF MN gate with 5 ns edges at ss_cold
@@ -13,18 +13,37 @@ XMN3P gn n2 vdrv vdrv sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4
 * MP pre-driver from vhi
 XMP1N p1 p_off_hi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP1P p1 p_off_hi vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2
-XMP2N p2 p1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2
-XMP2P p2 p1 vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=4 ad=18.6 as=18.6 pd=66.3 ps=66.3
-XMP3N p3 p2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 nf=4 ad=18.6 as=18.6 pd=66.3 ps=66.3
-XMP3P p3 p2 vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=72.5 as=72.5 pd=256 ps=256
+* about six times the first stage, for the two NAND gates and the pull-down inverter on p2
+XMP2N p2 p1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=33.2 ps=33.2
+XMP2P p2 p1 vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 nf=4 ad=27.8 as=27.8 pd=98.3 ps=98.3
+
+* Pull-down request
+XMP3N p3 p2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=33.2 ps=33.2
+XMP3P p3 p2 vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=128 l=0.5 nf=4 ad=37.1 as=37.1 pd=130.3 ps=130.3
+
+* Pull-up requests, one for each supply of gp
+* Each is a NAND of p2 with the selector's choice, so only the pull-up on the higher of vout
+* and vdd (vdrv on the board) is ever on. The enable PMOS holds a disabled pull-up's gate at
+* vhi while gp's edges couple into it through 2000 um of gate.
+XPOA pull_out p2 vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=192 l=0.5 nf=6 ad=55.7 as=55.7 pd=195.5 ps=195.5
+XPOB pull_out use_vdd_b vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=25.2 ps=25.2
+XPOC pull_out p2 pull_out_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 nf=4 ad=27.8 as=27.8 pd=98.3 ps=98.3
+XPOD pull_out_mid use_vdd_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=192 l=0.5 nf=6 ad=55.7 as=55.7 pd=195.5 ps=195.5
+XPDA pull_drv p2 vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=192 l=0.5 nf=6 ad=55.7 as=55.7 pd=195.5 ps=195.5
+XPDB pull_drv use_vout_b vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=25.2 ps=25.2
+XPDC pull_drv p2 pull_drv_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 nf=4 ad=27.8 as=27.8 pd=98.3 ps=98.3
+XPDD pull_drv_mid use_vout_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=192 l=0.5 nf=6 ad=55.7 as=55.7 pd=195.5 ps=195.5
 
 * MP output stage
-* The pull-up is sourced from vout, MP's own source, so the 80 pF of MP gate charge
-* comes from CL rather than from the vhi decoupling, and the off level of gp is vout.
-* Its n-well is tied to vout too, because vhi sits a diode drop below vout while
-* vout - vdd is under a PMOS threshold.
+* Above vdd, gp is pulled up to vout, MP's own source, so the 80 pF of MP gate charge comes
+* from CL. Below vdd, it is pulled up to vdrv, which holds MP off by vdrv - vout more and gives
+* the pull-up a full gate drive where vout alone is near MP's threshold. Both n-wells sit on
+* vhi, because gp rises above vout there.
 XMP4N gp p3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=72.5 as=72.5 pd=256 ps=256
-XMP4P gp p3 vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012
+XMP4P gp pull_out vout vhi sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012
+XMP4Q gp pull_out vout vhi sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012
+XMP4D gp pull_drv vdrv vhi sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012
+XMP4E gp pull_drv vdrv vhi sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012
 
 * MN gate sense
 * strong pull-down, so mn_off rises only once gn is below MN's threshold
@@ -36,9 +55,23 @@ XSNP mn_off gn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 p
 * at MP's own threshold whatever vout is. The weak pull-down keeps the trip near it.
 XSPP sense gp vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSPN sense gp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Keeper for vout below MP's threshold
+* There neither device conducts while gp is low, and sense was seen coupled to -0.35 V. The
+* keeper draws under 1 uA from vout while MP is on.
+XSPK sense vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Low gp
+* Below MP's threshold the sense device never conducts, so gp itself must also be above an
+* NMOS threshold before MP counts as off. Otherwise MN turns on while gp still sits at 0 and the
+* lx edge couples gp below vss.
+XGLP gp_low gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGLN gp_low gp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Down-shift into vdd
-XDSP mp_off sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mp_off is the NOR of sense and gp_low.
+XDSP mp_off sense ds_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDSQ ds_mid gp_low vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDSN mp_off sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDSM mp_off gp_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends gate_driver
