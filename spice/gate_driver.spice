@@ -38,7 +38,9 @@ XPDD pull_drv_mid use_vout_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=192 l=0.5 nf
 * Above vdd, gp is pulled up to vout, MP's own source, so the 80 pF of MP gate charge comes
 * from CL. Below vdd, it is pulled up to vdrv, which holds MP off by vdrv - vout more and gives
 * the pull-up a full gate drive where vout alone is near MP's threshold. Both n-wells sit on
-* vhi, because gp rises above vout there.
+* vhi, because gp rises above vout there. Each pull-up is 2000 um, in two instances because the
+* bins stop at 1010 um, so that the lx fall at MN turn-on pulls gp down by at most 0.55 V
+* (ff_hot), against 0.8 V with 1000 um.
 XMP4N gp p3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=72.5 as=72.5 pd=256 ps=256
 XMP4P gp pull_out vout vhi sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012
 XMP4Q gp pull_out vout vhi sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012
