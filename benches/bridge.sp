@@ -26,7 +26,7 @@ Bload vrect 0 i = 10m + 150m * abs(v(srcp, srcn)) / {vpeak}
 
 Xbridge ac_p ac_n rect vdd vbn 0 bridge
 
-.save v(ac_p) v(ac_n) v(vrect) i(vsense) i(vsupply)
+.save v(ac_p) v(ac_n) v(vrect) i(vsense) i(vsupply) v(xbridge.vcn)
 + @q.xbridge.xqp.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic] @q.xbridge.xqn.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]
 + @q.xbridge.xqp.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xbridge.xqn.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
 + @m.xbridge.xmnp.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbridge.xmnn.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -99,6 +99,30 @@ let body_ns = mean(body[first,last]) * 1000
 let vlow_min_v = vecmin(vlow[first,last])
 echo "body_ns = $&body_ns"
 echo "vlow_min_v = $&vlow_min_v"
+
+* Measure the low-side reference
+let vcn = v(xbridge.vcn)
+let vcn_mv = mean(vcn[first,last]) * 1000
+let vcn_min_mv = vecmin(vcn[first,last]) * 1000
+echo "vcn_mv = $&vcn_mv"
+echo "vcn_min_mv = $&vcn_min_mv"
+
+* Measure the low terminal at each crossing of the last two cycles
+* Take the lowest value within 100 ns (100 points) of each zero crossing of V2, which falls on a
+* half period of the source. The low terminal is lowest about 40 ns after the crossing.
+let vlow_cross_min_mv = 1e6
+let k = 0
+while k < 4
+  let centre = first + k * points / 2
+  let lo = centre - 100
+  let hi = centre + 100
+  let vwindow_mv = vecmin(vlow[lo,hi]) * 1000
+  if vwindow_mv < vlow_cross_min_mv
+    let vlow_cross_min_mv = vwindow_mv
+  end
+  let k = k + 1
+end
+echo "vlow_cross_min_mv = $&vlow_cross_min_mv"
 
 * Measure substrate current
 * Take the mean so that the displacement current of the well junction cancels.

@@ -23,12 +23,28 @@ XCPP ac_n gpp sky130_fd_pr__cap_mim_m3_1 w=330 l=330
 XCPN ac_p gpn sky130_fd_pr__cap_mim_m3_1 w=330 l=330
 
 * Low-side reference vcn
-* 2 uA from vdd into a replica of the low side at 1/28 of its width, so an idle low-side
-* device conducts about 60 uA
+* vcn is the gate-source voltage of a replica at 1/140 of the low side's width carrying 2 uA, so
+* an idle low-side device conducts about 0.3 mA and vcn sits 0.17 to 0.22 V below the low side's
+* threshold at every corner. A replica at 1/28 sat 0.23 to 0.32 V below it and was deep in weak
+* inversion at ff_hot.
 XMBS pb vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMBD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMBM vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNR vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112
+XMBM vx pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Reference stack
+* vx is vcn plus the follower's gate-source voltage. At ss_cold vx is 1.45 V against the 1.62 V
+* supply, which XMBM still spans in weak inversion.
+XMFS vx vx vs vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=17.4 as=17.4 pd=62.32 ps=92.32
+XMRS vs vs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.8 nf=4 ad=58 as=58 pd=202.32 ps=302.32
+XCVX vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* Buffer vcn
+* The follower and the replica below it copy the stack, so vcn equals vs at 2 uA of quiescent
+* current. The refresh switches return the gates' charge errors into vcn, and a 0.2 V error
+* draws 160 to 240 uA from the follower or 55 to 120 uA into the replica. The first cut fed vcn
+* from a 2 uA mirror alone, and the whole circuit at ff_hot pulled it to 0.1 V and below vss.
+XMFO vdd vx vcn vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=17.4 as=17.4 pd=62.32 ps=92.32
+XMRO vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.8 nf=4 ad=58 as=58 pd=202.32 ps=302.32
 XCVC vcn vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 
 * Refresh the low-side gates
@@ -39,23 +55,25 @@ XSNN gnn gnp vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20
 
 * Hold the low-side gates at vcn in the operating point
 * Without a DC path the junction leakage of the switches sets the gates near 0.3 V at t = 0,
-* and the weak vcn mirror then needs tens of cycles to lift them.
+* away from vcn.
 XDNP gnp vdd vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDNN gnn vdd vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Freewheel path from vss to vrect
 * At a zero crossing of V2 neither pair can carry the load current, and vrect would fall until
-* the well junctions conduct. A 2000 um device biased at vcn clamps vrect a few hundred
-* millivolts below vss instead.
-XMF vrect vfw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=2
+* the well junctions conduct. A 4000 um device biased at vcn carries the bench's 10 mA with vrect
+* about 0.3 V below vss. With 2000 um vrect fell to -0.38 V at ff_hot, and the PNPs carried
+* 50 uA into the substrate.
+XMF vrect vfw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=4
 
 * Freewheel gate filter
-* The gate takes vcn through about 2 Mohm and holds it on 20 pF, so the swing of vrect through
+* The gate takes vcn through about 2 Mohm and holds it on 40 pF, so the swing of vrect through
 * the gate-drain capacitance stays off vcn without a cascode. A cascode at vdd left a node between
 * two 2000 um devices that stalled the whole-circuit transient at zero crossings, with the time
-* step falling below 1e-18 s.
+* step falling below 1e-18 s. On average vfw sits 40 to 70 mV above vcn, because the gate-drain
+* capacitance rectifies the swing of vrect.
 XRFW vcn vfw vss sky130_fd_pr__res_high_po w=0.35 l=2000
-XCFW vfw vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCFW vfw vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 
 * Refresh the high-side gates
 * Each switch is driven by the other high-side gate, which is about 1 V below vss while this
