@@ -32,17 +32,19 @@ XMBD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=1
 XMBM vx pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Reference stack
-* vx is vcn plus the follower's gate-source voltage. At ss_cold vx is 1.45 V against the 1.62 V
-* supply, which XMBM still spans in weak inversion.
+* vx is vcn plus a follower's gate-source voltage. The followers are 60 um wide so that they run
+* in weak inversion, which puts vx at 1.45 V at ss_cold and leaves XMBM saturated on the 1.62 V
+* supply. With 2 um followers vx reached 1.56 V.
 XMFS vx vx vs vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=17.4 as=17.4 pd=62.32 ps=92.32
 XMRS vs vs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.8 nf=4 ad=58 as=58 pd=202.32 ps=302.32
 XCVX vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Buffer vcn
 * The follower and the replica below it copy the stack, so vcn equals vs at 2 uA of quiescent
-* current. The refresh switches return the gates' charge errors into vcn, and a 0.2 V error
-* draws 160 to 240 uA from the follower or 55 to 120 uA into the replica. The first cut fed vcn
-* from a 2 uA mirror alone, and the whole circuit at ff_hot pulled it to 0.1 V and below vss.
+* current. The refresh switches return the gates' charge errors into vcn. A 0.2 V drop draws
+* 160 to 240 uA from the follower and a 0.2 V rise 55 to 120 uA into the replica. The first cut
+* fed vcn from a 2 uA mirror alone, and the whole circuit at ff_hot pulled it to 0.1 V and below
+* vss.
 XMFO vdd vx vcn vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=17.4 as=17.4 pd=62.32 ps=92.32
 XMRO vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.8 nf=4 ad=58 as=58 pd=202.32 ps=302.32
 XCVC vcn vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140
