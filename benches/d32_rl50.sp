@@ -10,13 +10,13 @@ Whole rectifier at D = 0.32, RL = 50 ohm
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 
-.param dduty=0.32 rl=50 mstart=0.90 amplitude_ratio=1.69 hold_ramp=6u
+.param dduty=0.32 rl=50 mstart=0.90 amplitude_ratio=1.72 hold_ramp=6u
 .include benches/board/whole.spice
 
 * Run length and the time points allowed for each 2 us section
 .control
 let run_stop = 80u
-let section_points = 6000
+let section_points = 10000
 .endc
 .include benches/board/transient.spice
 .include benches/board/measure.spice

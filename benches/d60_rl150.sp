@@ -10,13 +10,13 @@ Whole rectifier at D = 0.60, RL = 150 ohm
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 
-.param dduty=0.60 rl=150 mstart=1.45 amplitude_ratio=1.56 hold_ramp=10u
+.param dduty=0.60 rl=150 mstart=1.45 amplitude_ratio=1.585 hold_ramp=10u
 .include benches/board/whole.spice
 
 * Run length and the time points allowed for each 2 us section
 .control
 let run_stop = 80u
-let section_points = 6000
+let section_points = 10000
 .endc
 .include benches/board/transient.spice
 .include benches/board/measure.spice

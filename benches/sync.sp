@@ -16,7 +16,7 @@ Synchronizer lag in the whole rectifier at D = 0.40, RL = 50 ohm
 * Run length and the time points allowed for each 2 us section
 .control
 let run_stop = 40u
-let section_points = 6000
+let section_points = 10000
 .endc
 .include benches/board/transient.spice
 .include benches/board/lag.spice

@@ -23,11 +23,17 @@ while run_end < run_stop - 1n
   end
   let section_end = run_end + section
   let points_end = length(time) + section_points
+  let section_start = run_end
   delete all
   stop when time > $&section_end
   stop after $&points_end
   resume
   let run_end = time[length(time)-1]
+  if run_end <= section_start
+    let run_stalled = 1
+    echo "note: the simulation made no progress after $&section_start s, the run stops"
+    break
+  end
 end
 let run_points = length(time)
 echo "run: $&run_points time points to $&run_end s"

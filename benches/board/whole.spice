@@ -17,11 +17,11 @@
 .options delmin=1e-14
 
 * Bench start and loop settings
-* The transmitter ramps up over tx_ramp, vout is held until hold_end and settles fast until
-* settle_start. The duty loop runs from loop_start, once the resonators have built up, and the
-* amplitude loop trims the transmitter from amplitude_start to settle_start.
-.param tx_ramp=4u loop_start=6u hold_end=10u amplitude_start=10u settle_start=26u
-.param duty_gain=1.2e5 amplitude_gain=6e4
+* The transmitter ramps up over tx_ramp, vout is held on a ramp and trimmed from hold_end to
+* settle_start, then runs free. The duty loop runs from loop_start and the amplitude loop from
+* amplitude_start, once the resonators have built up.
+.param tx_ramp=4u loop_start=6u hold_end=10u amplitude_start=30u settle_start=30u
+.param duty_gain=1.2e5 amplitude_gain=3e4 hold_gain=2e7
 
 * Targets for the bench loops
 Vduty_target duty_target 0 {dduty}
@@ -59,13 +59,21 @@ Xbond_vss vss 0 bond
 * Stands for a start-up that has already brought CL near its operating point. The ramp is no
 * faster than the envelope of V2, so the inductor current stays forward and CL never pumps the
 * link. The bench deck sets hold_ramp.
-Bhold 0 load i=(time<{hold_end})*({mstart*vpeak}*min(1, time/{hold_ramp})-v(load))*10
+Bhold 0 load i=(time<{settle_start})*({mstart*vpeak}*min(1, time/{hold_ramp})+v(hold_trim)-v(load))*10
 
-* Let vout find its own level fast
-* From hold_end to settle_start this source carries all but 5% of CL's charging current, so vout
-* settles with 5% of RL CL (2.5 us at 50 ohm) to the value that the rectifier sets, rather than
-* with RL CL (50 to 150 us). After settle_start the load is CL and RL alone.
-Bsettle 0 load i=0.95*{cload}*ddt(v(load))*(time>{hold_end})*(time<{settle_start})
+* Trim the held vout to where the rectifier holds it
+* From hold_end to settle_start an integrator moves the held value until the hold source carries
+* no mean current, which is where vout would settle with RL and CL alone. vout then starts its
+* free run at its own operating point rather than settling with RL CL (50 to 150 us). Two
+* 0.5 us poles take out the ripple of the switching current.
+Bhold_current hold_current 0 v=10*({mstart*vpeak}*min(1, time/{hold_ramp})+v(hold_trim)-v(load))
+Rhold_1 hold_current hold_current_1 500
+Chold_1 hold_current_1 0 1n
+Rhold_2 hold_current_1 hold_current_filtered 500
+Chold_2 hold_current_filtered 0 1n
+Bhold_loop 0 hold_trim i=-{hold_gain}*v(hold_current_filtered)*(time>{hold_end})*(time<{settle_start})
+Chold_loop hold_trim 0 1
+.ic v(hold_trim)=0
 
 * Threshold of MN at the corner
 * A 10 um replica at 0.1 uA per square is the usual constant-current threshold.
@@ -89,13 +97,14 @@ Rvd vd_source vd 1k
 * Transmitter amplitude loop
 * An integral loop trims the effective peak of V2, pi/2 times its rectified mean, to the corner's
 * vpeak, as a transmitter's power control would. Two 2 us poles take out the ripple at twice the
-* link frequency. The loop starts from the amplitude that the bench expects, so it only trims,
-* and it holds its output from settle_start on, so it cannot interact with the slow settling of vout.
+* link frequency. The loop starts from the amplitude that the bench expects, only once the link and
+* vout have settled, and its 20 us time constant keeps it well below the link's own settling, so
+* it trims the last percent rather than chasing the build-up.
 Rpeak_1 peak peak_1 2k
 Cpeak_1 peak_1 0 1n
 Rpeak_2 peak_1 peak_filtered 2k
 Cpeak_2 peak_filtered 0 1n
-Bamplitude_loop 0 amplitude_integral i={amplitude_gain}*(v(vpeak_target)-v(peak_filtered))*(time>{amplitude_start})*(time<{settle_start})
+Bamplitude_loop 0 amplitude_integral i={amplitude_gain}*(v(vpeak_target)-v(peak_filtered))*(time>{amplitude_start})
 Camplitude_loop amplitude_integral 0 1
 .ic v(amplitude_integral)={vpeak/amplitude_ratio}
 Btransmitter tx 0 v=v(amplitude_integral)*min(1, time/{tx_ramp})*sin(2*pi*500k*time)

@@ -34,6 +34,46 @@ two 2 us poles that take out the ripple at 1 MHz. The loops start at 25 us, once
 built up, and each bench starts the transmitter near its final amplitude (vpeak/1.58 at
 D = 0.40, vpeak/1.69 at D = 0.32).
 
+**Transmitter step rang the link.** Each whole-circuit bench started the transmitter at full
+amplitude, which rang the two coupled resonators: V2 reached 7.8 V at 1.4 us at ff_hot and 3.45 V
+at tt, and in d60_rl150 the first MN pulse after pwm_en met a ringing V2 and a 250 mA inductor
+current. Fix: the transmitter ramps up over 4 us.
+
+**Held vout ran ahead of V2.** With the transmitter ramped and vout held at its final value from
+t = 0, V2 was still building up while vout sat at M(D) VPEAK, so IL reversed through MP, CL pumped
+the link and V2 rose to 4.6 V (d60_rl150 at tt). A hold that followed the filtered envelope of V2
+instead lagged so far that vout crossed vdd slowly and the run stalled in the old selector's dead
+zone. Fix: vout is held on a ramp that is no faster than V2's envelope (6 us, and 10 us at
+RL = 150 ohm), and V2 now peaks 3 to 5% above VPEAK at start-up.
+
+**Duty loop wound up on the first pulses.** Over the first 4 us, while V2 is small, MN's duty reads
+about 0.2, and a duty loop that ran from pwm_en wound vd up to 0.39 V, where 0.31 V was due at tt.
+Fix: the loop starts at 6 us, behind two 1 us poles instead of one 5 us pole, and reaches its trim
+by about 12 us.
+
+**Amplitude loop chased the build-up.** The resonators and vout take tens of microseconds to
+settle, so an amplitude loop that ran from 10 to 16 us saw VPEAK 3 to 4% low, wound the transmitter
+up, and VPEAK then overshot by 2 to 3% and drifted back over the rest of the run at every corner
+(d40_rl50). A proportional path kicked the transmitter by 0.2 V when it was switched on, because
+its filtered input still lagged. Fix: the start amplitude alone (VPEAK/1.585 at D = 0.40) was
+within 0.5% at tt, ss_cold and ff_hot, so the integral-only loop starts once vout runs free and
+only trims.
+
+**vout settled with RL CL.** Released at its start value, vout settled with RL CL (50 us, and 150
+us at RL = 150 ohm) and still drifted by about 1% between the last two windows when mstart was
+1 to 3% off. Fix: from 10 to 30 us an integrator moves the held value until the hold source
+carries no mean current, so vout is released at its own operating point.
+
+**Duty taken over a partial PWM period.** The sync bench took duty over its last 9.2 us, which is
+no whole number of PWM periods, and read 0.411 where the d40_rl50 run of the same circuit read
+0.401. Fix: duty and VPEAK are taken over the last 10 us.
+
+**Section bound read the wrong stop.** The section loop first told a point-bound stop from a
+time stop by comparing the stop time with the section end, and ngspice's `stop when time > t`
+can stop at a point that is not past t, so a clean run was reported as stalled (the measure test
+measure_known). Fix: a section counts as stalled when it used its whole point allowance or made no
+progress.
+
 **Stray PWM count.** The measure counted a pulse already on at the start of the final window as
 a new one and reported 21 PWM cycles where 20 were run (d40_rl50 at tt). Fix: only rising edges
 between two points inside the window count, and the test case
@@ -98,6 +138,34 @@ fF times 1.8 V, was below ngspice's charge tolerance of 10 fC, so the step contr
 at it. Setting chgtol to 1e-16 C made the run more than ten times slower. Fix: a 50 fF MIM on
 each latch node, which also hardens the latch against ground bounce.
 
+**Dead zone of the supply selector.** The cross-coupled selector had both devices off while vout
+was within a PMOS threshold of vdd, and vhi then sat 0.4 to 0.75 V below max(vout, vdd). The
+g5v0d10v5 pre-driver stopped, so at ss_cold (VOUT about 2.0 V) gp stayed low, MP stayed on and MN
+never switched, and at tt the longest non-overlap was 45.4 ns with vout at 1.6 V. The deadtime
+bench ran only at vout = 2.55 V and hid it. Fix: a small comparator with 40 mV of hysteresis
+picks the higher supply and switches one of two 200 um PMOS onto vhi, so exactly one is on at
+every vout. The deadtime bench now holds vout in turn from 0.3 to 4.8 V.
+
+**Slow MP turn-off near MP's threshold.** gp was pulled up from vout alone, which barely conducted
+at vout = 1.2 V at ss_cold, and the MP-off to MN-on gap was 32 ns. Fix: below vdd, gp is pulled
+up from vdrv, enabled by the selector.
+
+**gp coupled down at MN turn-on.** When lx fell, MP's gate-drain capacitance pulled gp down by 0.8
+to 1.0 V, to MP's threshold, and up to 105 mA flowed while both switches were on (ff_hot, vout
+0.6 to 1.8 V). Fix: gp's off level is vdrv below vdd, and the vout pull-up is 2000 um.
+
+**Both pull-ups on at vout near vdd.** Without hysteresis the selector's comparator rested in its
+linear range at tt, and 15 uA flowed from vout back into vdrv. Fix: the 40 mV of hysteresis.
+
+**MN on while gp sat below MP's threshold.** At vout below MP's threshold the sense copy of MP never
+conducts, so MN turned on at once and lx coupled gp down to -0.28 V (ff_hot, 0.6 V). Fix: MP counts
+as off only once gp is also above an NMOS threshold, and a long NMOS leak keeps the sense node
+from floating at low vout.
+
+**Disabled pull-up lifted above vhi.** gp's edges lifted the gate of the disabled 2000 um pull-up
+to 5.585 V with vout at 4.8 V, which forward-biased its drain into the well. Fix: its 2 um enable
+device was widened to 24 um, for a peak of 5.23 V.
+
 ## Power path
 
 **Floating MP well.** The cross-coupled well switch is off while lx and vout are within a
@@ -131,10 +199,27 @@ recovered, more than ten times slower than with the first bridge. Fix: one freew
 gate takes the reference through a 2 Mohm, 20 pF filter, which keeps vrect's swing off the
 reference. The whole circuit then ran 20 us in 36 s at tt, as fast as with the first bridge.
 
-**Bridge at ff_hot in the whole circuit.** At ff_hot the whole-circuit transient still stalls,
-with V(ac_n) at 4.4 V against a 3.0 V target, the low-side reference pulled to about 0.08 V and
-vss bounced to -0.15 V. The low-side reference is held up only by its 2 uA mirror. It stays open,
-and the testbenches set delmin = 1e-14 s so that such a run stops at once.
+**Low-side reference collapsed in the whole circuit.** vcn was fed by a 2 uA mirror alone, and
+gates refreshed after a lifted or negative terminal returned their charge into it through the
+refresh switches. At ff_hot the whole circuit pulled vcn to 0.1 V, and in one run to -0.5 V, so
+the low terminal fell to -0.30 V at each crossing and the synchronizer edges came 11 deg late.
+Fix: a follower over a replica copies a 2 uA bias stack. A 0.2 V drop of vcn now draws 160 to
+240 uA from the follower, and a 0.2 V rise sinks 55 to 120 uA into the replica.
+
+**Replica deep in weak inversion.** A replica at 1/28 of the low side's width carrying 2 uA put
+vcn 0.23 to 0.32 V below the low side's threshold, worst at ff_hot. Fix: a replica at 1/140,
+which puts vcn 0.17 to 0.22 V below the threshold at every corner (0.64, 0.76 and 0.51 V at tt,
+ss_cold and ff_hot, bridge bench). Each idle low-side device now draws about 0.3 mA, and the
+bridge bench's loss changes by -0.18 to +0.74 mW.
+
+**Follower headroom at ss_cold.** A 2/1 follower needed 0.82 V of gate-source voltage at ss_cold,
+because its source sits at vcn and the body effect raises its threshold, which left the PMOS
+source above it almost no headroom at 1.62 V. Fix: 60/1 followers in weak inversion.
+
+**Substrate current at ff_hot.** The 2000 um freewheel device carried the bench's 10 mA crossing
+current only with vrect at -0.38 V, and the bridge PNPs sent 50 to 250 uA into the substrate.
+Fix: 4000 um with a 40 pF gate filter holds vrect at about -0.32 V, and the mean substrate
+current is 8 uA at ff_hot (bridge bench).
 
 ## Open at the corners
 
@@ -150,8 +235,11 @@ at tt exceed its point budget, so it was set back.
 
 **Whole-circuit runs that do not finish.** At ff_hot (d40_rl50) and in d60_rl150 at tt the
 transient had not finished after signoff's 30 minute time-out in the CI run, although each run
-is bounded at 120000 accepted time points. The bound counts accepted points only, and a stalled
-run spends its time in rejected ones.
+was bounded at 120000 accepted time points. One stall was traced to the first MN pulse after
+pwm_en while V2 still rang from the transmitter's step (see the notes on the bench start above).
+Fix: the run goes in 2 us sections, each allowed 10000 time points, about seven times what a
+normal section needs, so a stall ends its run within one section. Each whole-circuit bench also
+has signoff's minutes key as a last bound.
 
 **Operating point.** signoff notes that the operating points of d40_rl50, d32_rl50 and sync
 converge only through ngspice's transient fallback, so a node may start unsettled. The latch and
