@@ -4,8 +4,9 @@ Design review
 The plan was reviewed by reading and hand calculation against the specification, the locked
 limits and the PDK's device models, before any circuit was simulated. Each finding below is a
 failing case that was worked through step by step. A second set of cases (rows 12 and 13) came
-from a later reading of the plan. The status column says what the schematic runs show now;
-every figure there names the bench and corner that made it.
+from a later reading of the plan, and rows 14 to 19 from a review of the first whole-circuit cut,
+run at every corner. The status column says what the runs show now; every figure there names
+the bench and corner that made it.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +73,8 @@ every figure there names the bench and corner that made it.
      - MP's n-well is switched to max(lx, vout) and the PNP is carried as an estimated
        parasitic.
      - switches block bench
-     - Built. lx rises 0.36 to 0.41 V above the well at MP turn-off, above the 0.3 V target.
-       Open.
+     - Built. lx rises 0.31 to 0.41 V above the well at MP turn-off (switches bench), and 0.62
+       to 0.74 V with vout at 1.2 V or below (deadtime bench), above the 0.3 V target. Open.
    * - 7
      - MP's shifter and driver ran from vout, which is below every threshold in passive mode
        at ss_cold.
@@ -81,7 +82,7 @@ every figure there names the bench and corner that made it.
      - The MP pre-driver and shifter run from max(vout, vdd) through a g5v0d10v5 selector.
        The output stage pulls up to vout, so MP's gate is still driven at vout = 0.
      - deadtime bench
-     - Built. The deadtime bench at vout of 0.3, 0.6 and 1.2 V is not run yet.
+     - Built. The deadtime bench holds vout at 0.3, 0.6 and 1.2 V among its points (row 14).
    * - 8
      - Nothing bounds D, so vd = 0.56 V at VPEAK = 3.0 V and RL = 150 ohm drives VOUT to 5.6 V.
      - major
@@ -121,8 +122,7 @@ every figure there names the bench and corner that made it.
        high-side gates are threshold-compensated too.
      - bridge block bench (isub_ma, body_ns)
      - Modelled. The high side is threshold-compensated. The bridge bench reads a mean substrate
-       current of 2.4 uA at tt and 0.25 mA at ff_hot, where vrect still dips below vss at the
-       crossings. Open at ff_hot.
+       current of 0.025, 0.003 and 8.0 uA at tt, ss_cold and ff_hot (schematic).
    * - 13
      - With C2 in series, L2's leakage inductance sits in series with L, so each MN turn-off
        step appears on V2. V2 is then no sine and M(0.6) falls short of 1.4.
@@ -133,3 +133,58 @@ every figure there names the bench and corner that made it.
      - d60_rl150 at tt; the ideal-switch comparison in the design notes
      - Fixed on the board model. M(0.6) itself is not measured yet (d60_rl150 does not finish
        within its point budget).
+   * - 14
+     - The supply selector's cross-coupled PMOS are both off while vout is within a threshold of
+       vdd, and vhi sits 0.4 to 0.75 V low. The MP pre-driver stops, so at ss_cold (VOUT about
+       2.0 V) MP stays on and MN never switches. The deadtime bench, run only at vout = 2.55 V,
+       hid it.
+     - blocker
+     - A comparator with 40 mV of hysteresis selects the higher of vout and vdd for vhi, and
+       below vdd gp is pulled up from vdrv.
+     - deadtime bench with vout held at 0.3, 0.6, 1.2, 1.6, 1.8, 2.0, 2.55, 3.6 and 4.8 V at
+       every corner; d40_rl50 at ss_cold
+     - Fixed. See the README's table for the figures and the run that made them.
+   * - 15
+     - The bridge's low-side reference vcn reads 0.13 V at ff_hot, because a 2 uA replica sits
+       deep in weak inversion and the refresh switches share the gates' charge into it. The low
+       terminal falls to -0.30 V at every crossing and the synchronizer edges come 11 deg late.
+     - blocker
+     - A replica at 1/140 of the low side's width, copied by a follower that sources and sinks
+       hundreds of uA, and a 4000 um freewheel device.
+     - bridge bench (vcn_mv, vlow_cross_min_mv) at every corner; sync at ff_hot
+     - Fixed on the bridge bench: vcn 0.64, 0.76 and 0.51 V and the low terminal at -110,
+       -83 and -149 mV around the crossings at tt, ss_cold and ff_hot.
+   * - 16
+     - Each whole-circuit bench steps the transmitter to full amplitude, which rings V2 to 7.8 V
+       at ff_hot; the operating point needs fallbacks and the loops spend the run catching up.
+     - major
+     - The transmitter ramps over 4 us, vout is held on a ramp and trimmed to its own operating
+       point before it runs free, the duty loop starts behind two 1 us poles and the amplitude
+       loop only trims once the link has built up.
+     - every whole-circuit bench prints v2_max_v and refuses figures off its trims
+     - Fixed. See the README for v2_max_v and the trims at each corner.
+   * - 17
+     - Runs that stall in rejected or tiny time steps reach signoff's 30 minute time-out, and
+       the point budget counts accepted points only.
+     - major
+     - Remove the causes (the transmitter's step, vout held ahead of V2, the selector's dead
+       zone) and run the transient in 2 us sections, each bounded by 10000 time points, with
+       signoff's minutes key as a last bound.
+     - tests/cases/measure_point_budget.sp; the CI log
+     - Fixed for d40_rl50 at every corner. See the README for d32_rl50 and d60_rl150.
+   * - 18
+     - Nothing carries IL between MN's turn-off and MP's turn-on, because MP's body diode is
+       switched away with its well, so lx rises about 1.5 V above vout.
+     - minor
+     - Keep the interval short and bound lx in the stress run.
+     - deadtime bench (lx_over_vout_v at each vout); stress run
+     - Open. The deadtime bench reads lx 1.44 to 1.58 V above vout for vout of 2 V and up, and
+       2.2 to 2.6 V at 0.3 and 0.6 V. The stress run is not built yet.
+   * - 19
+     - The sync bench printed lag_deg whatever MN did, and at ss_cold, where MN never switched,
+       it passed sync_lag.
+     - major
+     - The sync bench refuses lag_deg unless MN's duty is D within 0.005 and VPEAK is within 1%,
+       both taken over the last ten PWM periods.
+     - tests/cases/lag_duty_off.sp and lag_vpeak_off.sp; sync at every corner
+     - Fixed.
