@@ -15,7 +15,7 @@ Whole rectifier at D = 0.32, RL = 50 ohm
 
 * Run length and the time points allowed for each 2 us section
 .control
-let run_stop = 80u
+let run_stop = 100u
 let section_points = 10000
 .endc
 .include benches/board/transient.spice

@@ -21,7 +21,7 @@
 * settle_start, then runs free. The bench deck sets enable_time, when pwm_en rises. The duty loop
 * runs from loop_start and the amplitude loop from amplitude_start, once the resonators have built
 * up.
-.param tx_ramp=4u loop_start=6u hold_end=10u amplitude_start=30u settle_start=30u
+.param tx_ramp=4u loop_start=6u hold_end=10u amplitude_start=20u settle_start=40u
 .param duty_gain=1.2e5 amplitude_gain=4e4 hold_gain=2e7
 
 * Targets for the bench loops
@@ -98,9 +98,9 @@ Rvd vd_source vd 1k
 * Transmitter amplitude loop
 * An integral loop trims the effective peak of V2, pi/2 times its rectified mean, to the corner's
 * vpeak, as a transmitter's power control would. Two 2 us poles take out the ripple at twice the
-* link frequency. The loop starts from the amplitude that the bench expects, only once vout runs
-* free, and its 16 us time constant keeps it below the link's own settling, so it trims the last
-* percent rather than chasing the build-up.
+* link frequency. The loop starts from the amplitude that the bench expects once the link has
+* built up, while vout is still trimmed to its operating point, and its 16 us time constant keeps
+* it below the link's own settling, so it trims the last percent rather than chasing the build-up.
 Rpeak_1 peak peak_1 2k
 Cpeak_1 peak_1 0 1n
 Rpeak_2 peak_1 peak_filtered 2k
