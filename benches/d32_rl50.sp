@@ -10,7 +10,7 @@ Whole rectifier at D = 0.32, RL = 50 ohm
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 
-.param dduty=0.32 rl=50 mstart=0.90 amplitude_ratio=1.68 hold_ramp=6u enable_time=2u
+.param dduty=0.32 rl=50 mstart=0.90 amplitude_ratio={vpeak > 2.75 ? 1.677 : 1.689} hold_ramp=6u enable_time=2u
 .include benches/board/whole.spice
 
 * Run length and the time points allowed for each 2 us section

@@ -11,18 +11,24 @@
 * 6 ns step and lands on the set state again, which shows as stray pulses of several hundred ns.
 .options trtol=1
 
-* Refuse steps below 1e-14 s
-* At a V2 crossing the step has been seen to fall below 1e-18 s and stay there. Runs at ff_hot
-* still stalled until signoff's time-out with this setting, so it does not bound a run alone.
+* Set the minimum time step to 1e-14 s
+* Runs have still failed with steps of 1e-20 s with this setting, so it bounds nothing by itself.
+* The section bound in transient.spice bounds each run.
 .options delmin=1e-14
+
+* Raise gmin to 1e-10 S
+* With the default 1e-12 S the transient failed with a time step of 1e-20 s at node vrect, where
+* the bridge's PNPs and well diodes (emitter areas of 18000 um2 and more) turn on at a crossing
+* (d40_rl50 at tt, 33.8 us, and d60_rl150 at tt, 2.64 us). 100 pS across each junction is far
+* below the currents of interest here.
+.options gmin=1e-10
 
 * Bench start and loop settings
 * The transmitter ramps up over tx_ramp, vout is held on a ramp and trimmed from hold_end to
 * settle_start, then runs free. The bench deck sets enable_time, when pwm_en rises. The duty loop
-* runs from loop_start and the amplitude loop from amplitude_start, once the resonators have built
-* up.
-.param tx_ramp=4u loop_start=6u hold_end=10u amplitude_start=20u settle_start=40u
-.param duty_gain=1.2e5 amplitude_gain=4e4 hold_gain=2e7
+* runs from loop_start, once the resonators have built up.
+.param tx_ramp=4u loop_start=6u hold_end=10u settle_start=30u
+.param duty_gain=1.2e5 hold_gain=2e7
 
 * Targets for the bench loops
 Vduty_target duty_target 0 {dduty}
@@ -95,19 +101,18 @@ Cvd_loop vd_loop 0 1
 Bvd vd_source 0 v=max(0, min(0.56, v(vd_loop)))
 Rvd vd_source vd 1k
 
-* Transmitter amplitude loop
-* An integral loop trims the effective peak of V2, pi/2 times its rectified mean, to the corner's
-* vpeak, as a transmitter's power control would. Two 2 us poles take out the ripple at twice the
-* link frequency. The loop starts from the amplitude that the bench expects once the link has
-* built up, while vout is still trimmed to its operating point, and its 16 us time constant keeps
-* it below the link's own settling, so it trims the last percent rather than chasing the build-up.
+* Effective peak of V2, filtered
+* Two 2 us poles take out the ripple at twice the link frequency.
 Rpeak_1 peak peak_1 2k
 Cpeak_1 peak_1 0 1n
 Rpeak_2 peak_1 peak_filtered 2k
 Cpeak_2 peak_filtered 0 1n
-Bamplitude_loop 0 amplitude_integral i={amplitude_gain}*(v(vpeak_target)-v(peak_filtered))*(time>{amplitude_start})
-Camplitude_loop amplitude_integral 0 1
-.ic v(amplitude_integral)={vpeak/amplitude_ratio}
-Btransmitter tx 0 v=v(amplitude_integral)*min(1, time/{tx_ramp})*sin(2*pi*500k*time)
+
+* Transmitter
+* The amplitude is VPEAK over the ratio that the bench deck expects at the corner. A loop on the
+* amplitude could not trim VPEAK within the run: VPEAK and vout settle together over tens of
+* microseconds, and each loop that was tried wound up on that settling and left vout drifting
+* (see the design notes). A deck whose VPEAK is off by more than 1% prints no figure.
+Btransmitter tx 0 v={vpeak/amplitude_ratio}*min(1, time/{tx_ramp})*sin(2*pi*500k*time)
 
 .include benches/board/probes.spice
