@@ -52,3 +52,22 @@ layout-image: layout
 
 clean:
 	rm -rf build
+
+# Run every block bench once at each crossing corner and record the figures
+# Each bench runs its corners in one signoff process, at most JOBS at once. The locked corners
+# run beside them for comparison.
+.PHONY: crossings
+crossings: CROSSING_CONFIG := benches/crossings/crossings.toml
+crossings: CROSSING_CORNERS := ff_hot_lowvdd,ss_hot,ss_rc_low,ff_rc_high
+crossings: CROSSING_BENCHES := bridge switches syncblock comparator ramp deadtime trip
+crossings: JOBS ?= 3
+crossings: setup layout
+	@rm -rf build/crossings && mkdir -p build/crossings/locked
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench $(CROSSING_CONFIG) $(CROSSING_CORNERS) build/crossings"; \
+	  echo "$$bench $(CONFIG) tt,ss_cold,ff_hot build/crossings/locked"; \
+	done | xargs -P $(JOBS) -L 1 sh -c '\
+	  echo "crossings: $$0 at $$2 started"; \
+	  signoff sim $$1 $$0 --corner $$2 --samples 0 -j 1 --out $$3/$$0 > $$3/$$0.txt 2>&1; \
+	  echo "crossings: $$0 at $$2 finished, exit $$?"'
+	python3 scripts/crossing_table.py build/crossings > doc/crossing-results.md
