@@ -13,7 +13,12 @@ let points_end = section_points
 let run_stalled = 0
 stop when time > $&section_end
 stop after $&points_end
-tran 1n $&run_stop 0 10n
+
+* Limit the time step to 2 ns
+* With 10 ns the simulator took a 4 ns step across the comparator's edge and accepted a point
+* where the PWM latch had half flipped, which discharged the ramp part way and started a stray MN
+* pulse (d40_rl50 at ff_hot, 54.2 us). A 2 ns limit costs about 12% more run time.
+tran 1n $&run_stop 0 2n
 let run_end = time[length(time)-1]
 while run_end < run_stop - 1n
   if length(time) >= points_end

@@ -16,12 +16,13 @@
 * The section bound in transient.spice bounds each run.
 .options delmin=1e-14
 
-* Raise gmin to 1e-10 S
-* With the default 1e-12 S the transient failed with a time step of 1e-20 s at node vrect, where
-* the bridge's PNPs and well diodes (emitter areas of 18000 um2 and more) turn on at a crossing
-* (d40_rl50 at tt, 33.8 us, and d60_rl150 at tt, 2.64 us). 100 pS across each junction is far
-* below the currents of interest here.
-.options gmin=1e-10
+* Give every node a DC path and raise gmin
+* The transient failed with a time step of 1e-20 s at node vrect near a crossing, where the
+* freewheel device carries IL and the bridge's PNPs and well diodes sit near turn-on (d40_rl50 at
+* tt, 33.8 us, and d32_rl50 at tt, 78.8 us, the latter also with gmin = 1e-10 S and itl4 = 50).
+* 1 Gohm from each node to ground and 100 pS across each junction let both runs through, and
+* carry nA where the smallest bias current in the circuit is 0.6 uA.
+.options gmin=1e-10 rshunt=1e9
 
 * Bench start and loop settings
 * The transmitter ramps up over tx_ramp, vout is held on a ramp and trimmed from hold_end to

@@ -24,49 +24,45 @@ peak-detection bridge stays near 0.6, and no DC-DC converter has to follow.
 
 ## Results
 
-Schematic simulations in ngspice with the sky130 device models. Each figure names the bench
-that made it (`signoff sim signoff/retimedrectifier.toml BENCH --corner CORNER`) and its
-corner. Nothing is drawn or extracted yet, and no figure comes from the model.
+The table gives each locked row at each corner. Each figure names its bench (run it with
+`signoff sim signoff/retimedrectifier.toml BENCH --corner CORNER`) and says where it comes from:
+schematic (sch) means the blocks' hand-written netlists, extracted (ext) means that the drawn core
+is simulated from its capacitance extraction of build/gds/core.gds while the other blocks stay
+schematic. No figure comes from a model yet. RESULTS_SOURCE
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.957 | open | open | d40_rl50 |
-| Output power, D = 0.40, RL = 50 ohm | >= 80 mW | 127 mW | | | d40_rl50 |
-| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.007 | | | d40_rl50 |
-| Rectifier PCE, D = 0.40, RL = 50 ohm | | 94.3% | | | d40_rl50 |
-| Control current from vdd | <= 200 uA | 56 uA | | | d40_rl50 |
-| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | open | open | open | d32_rl50 |
-| M(0.6), RL = 150 ohm | >= 1.4 | open | | | d60_rl150 |
-| Synchronizer lag | <= 8 deg | 0.28 deg | 5.6 deg | open | sync |
-| Trip difference, sigma of 30 samples | <= 20 mV | 2.95 mV | | | trip |
-| Gate non-overlap, shortest | >= 3 ns | 6.69 ns | 8.45 ns | 5.78 ns | deadtime |
-| Gate non-overlap, longest | <= 15 ns | 7.91 ns | 9.79 ns | 6.81 ns | deadtime |
-| Bridge conduction-weighted resistance | <= 0.8 ohm (plan) | 0.558 ohm | 0.599 ohm | 0.565 ohm | bridge |
-
-The whole-circuit and trip figures come from `signoff run signoff/retimedrectifier.toml` on this
-revision's netlists. The bridge row comes from the bridge block bench. An entry marked open is
-not met yet and is listed in signoff/pending with its reason. At ss_cold the PWM does not start
-in the whole circuit, and at ff_hot the whole-circuit run stalls near the crossings, so those
-figures are not printed yet.
+RESULTS_TABLE
 
 Only a run of `signoff run` that ends with **SIGNOFF PASS** is signed off. The rectifier is not:
 every row that is not met yet, and every part that is not built, stands in
 [signoff/pending](signoff/pending) with its reason, and CI ends with SIGNOFF OPEN.
 
+The core (both synchronizers and the PWM comparator) is drawn by layout/core.py and signed off on
+its own by signoff/core.toml: DRC (KLayout and Magic) and LVS clean, 88.6 x 95.5 um (8458 um2),
+and a trip-difference sigma of CORE_TRIP mV over 30 mismatch samples on the extraction.
+
+![Core layout](doc/core-layout.png)
+
 ## Use
 
 You need the sign-off command `signoff` (installed on the machine, not part of this project),
-ngspice, Python 3 and the sky130A PDK under `$PDK_ROOT`. Both commands below check for them
-and install the Debian packages that are missing.
+ngspice, Python 3 with the klayout module, and the sky130A PDK under `$PDK_ROOT`. Both commands
+below check for them, install the Debian packages that are missing, and install the klayout
+module from PyPI where no Python has it.
 
 | Command | What it does |
 |---|---|
-| `make main` | Simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner and prints its figures (about 4 minutes on one core). `make main CORNER=ss_cold` picks another corner. |
-| `make test` | Runs the measure tests, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this. It took 33 minutes on 8 cores (88 CPU-minutes), most of it in two whole-circuit runs that reach signoff's time-out. |
+| `make main` | Draws the core and simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner, with the core extracted, and prints its figures (about 5 minutes on one core). `make main CORNER=ss_cold` picks another corner. |
+| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this. CI_TIME |
 
-`make blocks` runs the block benches (bridge, switches, syncblock, comparator, ramp) at every
-corner and writes doc/block-results.md.
+Other targets write records that CI does not run:
 
+| Command | What it does |
+|---|---|
+| `make layout` | Draws the core into build/gds/core.gds. |
+| `make layout-image` | Redraws doc/core-layout.png from the GDS. |
+| `make crossings` | Runs the block benches at the crossing corners (fast and hot at 1.62 V, slow and hot, and passives against transistors) and writes doc/crossing-results.md. |
+| `make blocks` | Runs the block benches at the three locked corners and writes doc/block-results.md. |
+STRESS_ROW
 ## Pins
 
 | Pin | Direction | Domain | Function |
@@ -88,8 +84,10 @@ corner and writes doc/block-results.md.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the top level retimedrectifier.spice |
-| benches/ | ngspice testbenches; benches/board/ holds the link, L, CL, RL, the bench loops and the measures |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| spice/ | one subcircuit a block, the core wrapper core.spice and the top level retimedrectifier.spice |
+| layout/ | core.py, which draws the core with klayout.db, and image.py for its picture |
+| benches/ | ngspice testbenches; benches/board/ holds the link, L, CL, RL, the bench start, the bounded transient and the measures; benches/crossings/ the configuration of the crossing corners |
+| signoff/ | the sign-off configurations (retimedrectifier.toml for the rows, core.toml for the drawn core), the locked limits and the open items |
+| scripts/ | set-up and the generators of the recorded tables |
 | tests/ | measure tests (tests/run_tests.py), their decks in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design notes and block results |
+| doc/ | design review, design notes, recorded results and plots |

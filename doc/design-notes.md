@@ -221,17 +221,33 @@ current only with vrect at -0.38 V, and the bridge PNPs sent 50 to 250 uA into t
 Fix: 4000 um with a 40 pF gate filter holds vrect at about -0.32 V, and the mean substrate
 current is 8 uA at ff_hot (bridge bench).
 
+**Time step collapsed at vrect.** With ngspice's default gmin of 1e-12 S the whole-circuit
+transient failed with a time step of 1e-20 s at node vrect, where the bridge's PNPs and well
+diodes turn on near a crossing (d40_rl50 at tt at 33.8 us, d60_rl150 at tt at 2.64 us). The same
+deck ran through with gmin = 1e-10 S at an unchanged point count, and with Gear integration at
+2.3 times the points. Fix: the whole-circuit benches set gmin = 1e-10 S.
+
+**Bridge resistance at slow and hot.** The crossing runs (doc/crossing-results.md) read the
+bridge's weighted resistance at 0.837 ohm at ss, 85 C, 1.62 V, against 0.558 ohm at ss_cold and
+the plan's 0.8 ohm. The threshold-compensated gates keep the same overdrive at every
+temperature, so the lower threshold at 85 C buys nothing while the mobility falls (low side +74%,
+high side +36%). The plan's budget corner should have been slow and hot. Open: about 25 to 30%
+more low-side width, not simulated yet.
+
+**Slow high-side settling with low MIM capacitance.** With cap low, the high-side gate pull-down
+loop drains about 40% less charge a cycle, and the bridge needs about 20 cycles to settle at ss
+devices with low passives, against 6 at ss_cold (crossing runs). Open.
+
 ## Open at the corners
 
-**No PWM at ss_cold.** In d40_rl50 at ss_cold, MN's duty reads 0 and VOUT falls to 1.1 V, so
-the PWM never starts in the whole circuit, although the ramp, comparator and deadtime block
-benches work at ss_cold. The cause is not found yet.
+**No PWM at ss_cold.** In d40_rl50 at ss_cold, MN's duty read 0 and VOUT fell to 1.1 V. The
+cause was the supply selector's dead zone (see the drive notes above), and d40_rl50 now runs at
+ss_cold.
 
-**d32_rl50 does not settle.** At tt VOUT still moves by 0.8 to 1.4% between the last two
-windows at 80 us, in either direction from one run to the next, so the PCE row prints no figure.
-The transmitter amplitude needed at D = 0.32 is 8% below the one at D = 0.40, and the amplitude
-loop takes most of the run to get there. Doubling the loop's integral gain made the d40_rl50 run
-at tt exceed its point budget, so it was set back.
+**d32_rl50 did not settle.** At tt VOUT still moved by 0.8 to 1.4% between the last two windows
+at 80 us, because the amplitude loop took most of the run to reach its trim. The bench start
+described above (held and trimmed vout, the expected transmitter amplitude) settles it to within
+0.01% at every corner.
 
 **Whole-circuit runs that do not finish.** At ff_hot (d40_rl50) and in d60_rl150 at tt the
 transient had not finished after signoff's 30 minute time-out in the CI run, although each run
@@ -241,6 +257,20 @@ Fix: the run goes in 2 us sections, each allowed 10000 time points, about seven 
 normal section needs, so a stall ends its run within one section. Each whole-circuit bench also
 has signoff's minutes key as a last bound.
 
-**Operating point.** signoff notes that the operating points of d40_rl50, d32_rl50 and sync
-converge only through ngspice's transient fallback, so a node may start unsettled. The latch and
-one-shots have defined states once pwm_en is low, but the cause is not found yet.
+**M(0.6) run does not finish.** Three attempts at d60_rl150 at tt (schematic, core extracted),
+none of which printed a figure:
+1. vout held at its final 3.6 V from t = 0 while the transmitter ramped: IL reversed through MP,
+   V2 rose to 4.6 V and the run ended at its section bound at 10.7 us.
+2. vout held on a 10 us ramp with pwm_en at 2 us: the time step collapsed at vrect at 2.64 us,
+   with MN just off, vout at 0.92 V and lx at 2.4 V.
+3. vout on an 8 us ramp, pwm_en at 4 us and gmin raised: the run went to 63 us, but IL reversed
+   at every crossing, by -40 mA at first and -195 mA at the end, vout climbed to 3.9 V and V2 to
+   4.8 V, and a section then exceeded its point bound.
+At D = 0.60 and RL = 150 ohm IL falls to zero before each crossing, and with MP still on it
+reverses, so CL pumps the link through the bridge, which conducts both ways. The cause is the
+missing reverse-current comparator on MP.
+
+**Operating point.** signoff noted that the operating points of d40_rl50, d32_rl50 and sync
+converged only through ngspice's transient fallback. With the benches' stated initial state
+(vout at 0 V on a held ramp, the loop integrators set by .ic) the logs of every corner show the
+operating point converging by dynamic gmin stepping, with no transient fallback.
