@@ -52,3 +52,10 @@ layout-image: layout
 
 clean:
 	rm -rf build
+
+# Run the voltage-stress benches at every corner and record each device's worst voltages
+# A run that stops early still leaves its waveforms, so the report runs whatever signoff returns.
+.PHONY: stress
+stress: setup layout
+	-signoff sim benches/stress/stress.toml stress_d40_rl50 stress_d60_rl150 --corner tt,ss_cold,ff_hot -j 3 --out build/stress
+	python3 scripts/stress.py report --build build/stress --markdown doc/stress-results.md | tee build/stress/report.txt

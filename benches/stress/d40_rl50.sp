@@ -1,0 +1,26 @@
+Voltage stress of the whole rectifier at D = 0.40, RL = 50 ohm
+
+.include spice/bias.spice
+.include spice/bridge.spice
+.include spice/switches.spice
+.include spice/core.spice
+.include spice/ramp.spice
+.include spice/deadtime.spice
+.include spice/level_shifter.spice
+.include spice/supply_select.spice
+.include spice/gate_driver.spice
+
+.param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio={vpeak > 2.75 ? 1.572 : 1.582} hold_ramp=6u enable_time=2u
+.include benches/board/whole.spice
+
+* Keep the terminal nets of every MOSFET for scripts/stress.py
+.include benches/stress/saves.spice
+
+* Run length and the time points allowed for each 2 us section
+.control
+let run_stop = 100u
+let section_points = 10000
+.endc
+.include benches/stress/transient.spice
+.include benches/board/measure.spice
+.end
