@@ -71,3 +71,10 @@ crossings: setup layout
 	  signoff sim $$1 $$0 --corner $$2 --samples 0 -j 1 --out $$3/$$0 > $$3/$$0.txt 2>&1; \
 	  echo "crossings: $$0 at $$2 finished, exit $$?"'
 	python3 scripts/crossing_table.py build/crossings > doc/crossing-results.md
+
+# Run the voltage-stress benches at every corner and record each device's worst voltages
+# A run that stops early still leaves its waveforms, so the report runs whatever signoff returns.
+.PHONY: stress
+stress: setup layout
+	-signoff sim benches/stress/stress.toml stress_d40_rl50 stress_d60_rl150 --corner tt,ss_cold,ff_hot -j 3 --out build/stress
+	python3 scripts/stress.py report --build build/stress --markdown doc/stress-results.md | tee build/stress/report.txt
