@@ -21,6 +21,11 @@ Voltage stress of the whole rectifier at D = 0.40, RL = 50 ohm
 let run_stop = 100u
 let section_points = 10000
 .endc
-.include benches/stress/transient.spice
+.include benches/board/transient.spice
+
+* Keep the waveforms for scripts/stress.py
+.control
+write stress.raw
+.endc
 .include benches/board/measure.spice
 .end

@@ -28,6 +28,11 @@ Voltage stress of the whole rectifier at D = 0.60, RL = 150 ohm, VPEAK = 3.0 V
 let run_stop = 100u
 let section_points = 10000
 .endc
-.include benches/stress/transient.spice
+.include benches/board/transient.spice
+
+* Keep the waveforms for scripts/stress.py
+.control
+write stress.raw
+.endc
 .include benches/board/measure.spice
 .end
