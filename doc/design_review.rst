@@ -89,7 +89,8 @@ the bench and corner that made it.
      - An output over-voltage comparator blanks MN above 4.8 V, and vd is specified from 0 to
        0.48 V.
      - stress run
-     - Not built (pending).
+     - The stress run is built; the ovp comparator is not (pending). vout reached 4.95 V at
+       D = 0.60, ff_hot before that run stopped.
    * - 9
      - Passive mode and a reset at full output drive V2 to 4.4 to 5.1 V.
      - major
@@ -179,7 +180,9 @@ the bench and corner that made it.
      - Keep the interval short and bound lx in the stress run.
      - deadtime bench (lx_over_vout_v at each vout); stress run
      - Open. The deadtime bench reads lx 1.44 to 1.58 V above vout for vout of 2 V and up, and
-       2.2 to 2.6 V at 0.3 and 0.6 V. The stress run is not built yet.
+       2.2 to 2.6 V at 0.3 and 0.6 V. The stress run (make stress, doc/stress-results.md) reads
+       lx 1.3 to 1.6 V above vout at D = 0.40, within every g5v0d10v5 rating, and MN's
+       gate-drain at 6.1 V against 5.5 V at D = 0.60, ff_hot.
    * - 19
      - The sync bench printed lag_deg whatever MN did, and at ss_cold, where MN never switched,
        it passed sync_lag.

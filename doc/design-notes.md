@@ -221,6 +221,18 @@ current only with vrect at -0.38 V, and the bridge PNPs sent 50 to 250 uA into t
 Fix: 4000 um with a 40 pF gate filter holds vrect at about -0.32 V, and the mean substrate
 current is 8 uA at ff_hot (bridge bench).
 
+**Stray MN pulse from a half-flipped latch.** With a 10 ns maximum time step, the simulator took
+a 4 ns step across the comparator's edge and accepted a point at which the PWM latch had half
+flipped (q at 0.78 V). The discharge switch turned on for that step, the ramp fell from 0.36 to
+0.12 V below vd, the latch recovered, and the pulse ran on for another 240 ns (d40_rl50 at ff_hot,
+54.2 us). Such pulses also showed at D = 0.32 at tt. Fix: the whole-circuit benches limit the time
+step to 2 ns, which costs about 45% more time points.
+
+**Supply bounce against the 1.8 V rating.** The 1.98 V rating of the 1.8 V devices equals the
+ff_hot supply, so any bounce of vss against vdd puts the rail-to-rail logic over it. The 1 nH vss
+bond wire carries the switch current and bounces vss by -0.13 to -0.27 V at the switch turn-off
+edges (stress run, D = 0.40 at ff_hot). Open.
+
 **Time step collapsed at vrect.** With ngspice's default gmin of 1e-12 S the whole-circuit
 transient failed with a time step of 1e-20 s at node vrect, where the bridge's PNPs and well
 diodes turn on near a crossing (d40_rl50 at tt at 33.8 us, d60_rl150 at tt at 2.64 us). The same
