@@ -38,10 +38,15 @@ Lboost rect lxl 4.7u
 Rdcr lxl lx 0.1
 Vmeasure voutnode vout 0
 Xswitches lx voutnode gn gp 0 switches
-Xdrive pwm vdd vdrv vout vhi gn gp vbn 0 drive
+Xdrive pwm vdd vdrv vout lx vhi gn gp vbn 0 drive
 Cload vout esr 1u
 Resr esr 0 10m
 Rload vout 0 50
+
+* Start with MP enabled
+* The reverse-current comparator's latch is bistable at the operating point, and a blocked MP
+* would start L from zero current, so the run would not reach continuous conduction.
+.ic v(xdrive.allow)={vdd}
 
 * Hold vout
 * A stiff source beside CL holds each run at its vout, as a large CL would over a few periods.
@@ -176,10 +181,11 @@ foreach voutheld 0.3 0.6 1.2 1.6 1.8 2.0 2.55 3.6 4.8
   let lx_over_well_v = vecmax((v(lx) - v(xswitches.well)) * window)
   meas tran il_ma avg i(lboost) from=1u to=$&tend
   let il_ma = il_ma * 1e3
+  let il_min_ma = vecmin(i(lboost) * window + (1 - window)) * 1e3
   let pnp_current = @q.xswitches.xqlx.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]
   meas tran pnp_charge integ pnp_current from=1u to=$&tend
   let pnp_pc = -pnp_charge * 1e12 / ((tend - 1u) / 1u)
-  echo "vout $voutheld V: lx over vout $&lx_over_vout_v V, lx over the well $&lx_over_well_v V, mean IL $&il_ma mA"
+  echo "vout $voutheld V: lx over vout $&lx_over_vout_v V, lx over the well $&lx_over_well_v V, mean IL $&il_ma mA, lowest IL $&il_min_ma mA"
   echo "vout $voutheld V: substrate charge from MP's PNP $&pnp_pc pC per period"
 
   * Report the supply currents

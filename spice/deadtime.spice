@@ -1,5 +1,5 @@
 * Non-overlap generator
-.subckt deadtime pwm mn_off mp_off vdd vbn n_on_b p_off p_off_b vss
+.subckt deadtime pwm mn_off mp_off allow vdd vbn n_on_b p_off p_off_b vss
 
 * Buffer pwm
 XBFN pwm_b pwm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,9 +33,11 @@ XGND n_on_b mp_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 
 * MP request, p_off low while pwm is low and MN is off
 XGPA p_off pwm_b gp_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGPB gp_mid mn_ok vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGPB gp_mid mn_ok gp_allow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGPE gp_allow allow vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGPC p_off pwm_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGPD p_off mn_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGPF p_off allow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Complement for the level shifter
 XGPIN p_off_b p_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -11,7 +11,7 @@ Xswitches lx vout_int gn gp vss switches
 * Control
 Xcore ac_p ac_n ramp vd vdd ibias ps_p ps_n vcomp vss core
 Xramp ps_p ps_n vcomp pwm_en vref vdd ibias vbp ramp pwm vss ramp
-Xdrive pwm vdd vdrv vout_int vhi gn gp ibias vss drive
+Xdrive pwm vdd vdrv vout_int lx vhi gn gp ibias vss drive
 
 * Estimated wire loads
 * Power metal from the MP array to the vout pad, 20 mohm

@@ -1,0 +1,143 @@
+* Reverse-current comparator testbench
+
+.include spice/bias.spice
+.include spice/deadtime.spice
+.include spice/reverse_comparator.spice
+.include spice/level_shifter.spice
+.include spice/supply_select.spice
+.include spice/gate_driver.spice
+.include spice/drive.spice
+.include spice/switches.spice
+
+* Operating point of one run
+* MN charges L from vcharge for 400 ns, then vrect steps to vlow, so IL falls through MP at
+* (vout - vlow) / L, as it does near the end of each half cycle of V2.
+.param voutheld=3.6
+.param slope=0.6e6
+.param lboost=4.7u
+.param vcharge=2.0
+.param vlow={max(voutheld - slope * lboost, 0)}
+
+* Supplies and bias
+Vsupply supply 0 {vdd}
+Rvdd supply vdd 1
+Vdriver driversupply 0 {vdd}
+Rvdrv driversupply vdrv 1
+Ibias supply vbn 10u
+Rbiasleak supply vbn 10meg
+Xbias vbn vbp vdd 0 bias
+
+* Two MN pulses
+* The second shows that the next pwm edge clears the comparator's latch.
+Vpwm pwmsrc 0 pwl(0 {vdd} 410n {vdd} 411n 0 1.5u 0 1.501u {vdd} 1.9u {vdd} 1.901u 0)
+Rpwm pwmsrc pwm 100
+
+* Boost stage
+Vrect rectsrc 0 pwl(0 0 20n {vcharge} 410n {vcharge} 415n {vlow} 1.5u {vlow} 1.505u {vcharge} 1.9u {vcharge} 1.905u {vlow})
+Rrect rectsrc rect 0.05
+Lboost rect lxl {lboost}
+Rdcr lxl lx 0.1
+Xswitches lx vout gn gp 0 switches
+Xdrive pwm vdd vdrv vout lx vhi gn gp vbn 0 drive
+
+* Hold vout
+Vhold holdsrc 0 {voutheld}
+Rhold holdsrc vout 0.05
+Cload vout 0 1u
+
+* Threshold replica of MP
+Vthsource thsource 0 2.5
+Ithp thp 0 2u
+XTHP thp thp thsource thsource sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.control
+set num_threads=1
+
+* Start the worst-case figures
+set delay_worst = -1000
+set comparator_worst = -1000
+set reverse_worst = 0
+set early_worst = -1000
+set missing = 0
+
+* Run each vout at a slow and a fast slope of IL
+* At 2.0 V the fast slope is limited to vout / L, because vrect can't go below 0.
+foreach voutheld 2.0 3.6 4.8
+  foreach slope 0.3e6 1.0e6
+    alterparam voutheld = $voutheld
+    alterparam slope = $slope
+    reset
+
+    * Save the measured nodes and bound the run by points
+    delete all
+    save v(gp) v(vout) v(lx) v(rect) v(xdrive.allow) v(thp) v(thsource) i(lboost) v(vdd)
+    stop after 40000
+    tran 0.05n 2.6u 0 0.2n
+
+    * Find MP's threshold and the crossings
+    * Each measure is cleared first, because a failed one keeps its last value.
+    let tend = time[length(time)-1]
+    let vth_mp_v = v(thsource)[0] - v(thp)[0]
+    let mp_drive = v(vout) - v(gp) - vth_mp_v
+    let half = v(vdd)[0] / 2
+    let il = i(lboost)
+    let t_mp_on = 0
+    let t_zero = 0
+    let t_mp_off = 0
+    let t_allow = 0
+    let t_rearm = 0
+    meas tran rect_low find v(rect) at=1u
+    meas tran vout_low find v(vout) at=1u
+    let slope_apus = (vout_low - rect_low) / 4.7u * 1e-6
+    meas tran t_mp_on when mp_drive=0 rise=1
+    meas tran t_zero when il=0 fall=1 td=450n
+    meas tran t_mp_off when mp_drive=0 fall=1 td=450n
+    meas tran t_allow when v(xdrive.allow)=$&half fall=1 td=450n
+    meas tran t_rearm when mp_drive=0 rise=1 td=1.9u
+
+    * Judge the turn-off against the zero crossing
+    let delay_ns = (t_mp_off - t_zero) * 1e9
+    let comparator_ns = (t_allow - t_zero) * 1e9
+    let conducting = (time gt t_mp_on) * (time lt t_mp_off + 1n)
+    let reverse_ma = -vecmin(il * conducting) * 1e3
+    meas tran il_off find il at=$&t_mp_off
+    let il_off_ma = il_off * 1e3
+    echo "vout $voutheld V, slope $&slope_apus A/us: MP off $&delay_ns ns after IL = 0, allow falls after $&comparator_ns ns"
+    echo "vout $voutheld V, slope $&slope_apus A/us: IL $&il_off_ma mA at MP off, peak reverse current through MP $&reverse_ma mA"
+
+    * Keep the worst figures
+    if tend < 2.599u
+      echo "vout $voutheld V: the run stopped at its point budget"
+      set missing = 1
+    end
+    if t_rearm < 1.9u
+      echo "vout $voutheld V: MP did not turn on after the second MN pulse"
+      set missing = 1
+    end
+    if delay_ns > $delay_worst
+      set delay_worst = "$&delay_ns"
+    end
+    if comparator_ns > $comparator_worst
+      set comparator_worst = "$&comparator_ns"
+    end
+    if reverse_ma > $reverse_worst
+      set reverse_worst = "$&reverse_ma"
+    end
+    if il_off_ma > $early_worst
+      set early_worst = "$&il_off_ma"
+    end
+  end
+end
+
+* Print the figures over every vout and slope
+if $missing = 0
+  echo "reverse_delay_ns = $delay_worst"
+  echo "comparator_delay_ns = $comparator_worst"
+  echo "reverse_peak_ma = $reverse_worst"
+  echo "il_at_turn_off_max_ma = $early_worst"
+else
+  echo "note: a run stopped short or MP did not turn on again, so no figure is printed"
+end
+.endc
+
+.end
