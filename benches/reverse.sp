@@ -58,6 +58,7 @@ set delay_worst = -1000
 set comparator_worst = -1000
 set reverse_worst = 0
 set early_worst = -1000
+set turn_offs_worst = 0
 set missing = 0
 
 * Run each vout at a slow and a fast slope of IL
@@ -98,12 +99,20 @@ foreach voutheld 2.0 3.6 4.8
     * Judge the turn-off against the zero crossing
     let delay_ns = (t_mp_off - t_zero) * 1e9
     let comparator_ns = (t_allow - t_zero) * 1e9
-    let conducting = (time gt t_mp_on) * (time lt t_mp_off + 1n)
+    let phase = (time gt t_mp_on) * (time lt 1.5u)
+    let conducting = phase * (mp_drive gt 0)
     let reverse_ma = -vecmin(il * conducting) * 1e3
+
+    * Count MP's turn-offs in the phase
+    * More than one means that the forward level re-armed MP after an early turn-off.
+    let points = length(time)
+    let on_before = conducting[0,points-2]
+    let on_after = conducting[1,points-1]
+    let turn_offs = mean(on_before * (1 - on_after)) * (points - 1)
     meas tran il_off find il at=$&t_mp_off
     let il_off_ma = il_off * 1e3
     echo "vout $voutheld V, slope $&slope_apus A/us: MP off $&delay_ns ns after IL = 0, allow falls after $&comparator_ns ns"
-    echo "vout $voutheld V, slope $&slope_apus A/us: IL $&il_off_ma mA at MP off, peak reverse current through MP $&reverse_ma mA"
+    echo "vout $voutheld V, slope $&slope_apus A/us: IL $&il_off_ma mA at MP off, peak reverse current through MP $&reverse_ma mA, $&turn_offs turn-offs"
 
     * Keep the worst figures
     if tend < 2.599u
@@ -126,6 +135,9 @@ foreach voutheld 2.0 3.6 4.8
     if il_off_ma > $early_worst
       set early_worst = "$&il_off_ma"
     end
+    if turn_offs > $turn_offs_worst
+      set turn_offs_worst = "$&turn_offs"
+    end
   end
 end
 
@@ -135,6 +147,7 @@ if $missing = 0
   echo "comparator_delay_ns = $comparator_worst"
   echo "reverse_peak_ma = $reverse_worst"
   echo "il_at_turn_off_max_ma = $early_worst"
+  echo "mp_turn_offs_max = $turn_offs_worst"
 else
   echo "note: a run stopped short or MP did not turn on again, so no figure is printed"
 end

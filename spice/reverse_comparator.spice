@@ -44,10 +44,13 @@ XDN decide replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=
 XDP decide reverse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Forward decision
-* forward_b falls once the sensed current exceeds four times the replica's, with lx about
-* 0.1 V above vout, so lx ringing up to vout after MP turns off does not re-arm MP.
-XFN forward_b sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* forward_b falls once the sensed current exceeds eight times the replica's, with lx some
+* 0.15 V above vout. After a turn-off near zero current, lx rings up to vout and beyond by
+* a few hundred mV for 10 to 20 ns. The cap makes forward_b take about 30 ns to fall, so such
+* a peak does not re-arm MP, which it did up to seven times in one phase without the cap.
+XFN forward_b sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XFP forward_b level vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCF forward_b vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * Square the decisions
 XQDN decide_b decide vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -57,6 +60,19 @@ XQRP reverse_b decide_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 
 XQFN forward forward_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQFP forward forward_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Time the absence of MN pulses
+* idle charges from an eighth of the level current and pwm high empties it, so idle_ok rises
+* only after about 2 us without an MN pulse, that is in passive mode. Only then may forward clear
+* the latch. In PWM mode MP stays off until the next MN pulse, and lx ringing after a turn-off
+* near zero current can't re-arm it.
+XTP idle level vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN idle pwm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTC idle vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XTIN idle_b idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTIP idle_b idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTON idle_ok idle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTOP idle_ok idle_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Set while MP conducts in reverse
 * set is the NOR of reverse_b and mp_off, so it is high only with MP on and lx below vout.
 XSNA set reverse_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,18 +81,20 @@ XSPA set_mid reverse_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 a
 XSPB set mp_off set_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Block latch
-* allow is the NOR of set and block, block the NOR of pwm, forward and allow. pwm high clears
-* the latch for the next MP phase, and forward clears it in passive mode, where no MN pulse
-* comes.
+* allow is the NOR of set and block, block the NOR of pwm, forward with idle_ok, and allow.
+* pwm high clears the latch for the next MP phase, and forward clears it in passive mode, where
+* no MN pulse comes.
 XANA allow set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XANB allow block vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAPA allow_mid set vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAPB allow block allow_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBNA block pwm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBNB block forward vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBNB block forward block_idle vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBND block_idle idle_ok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBNC block allow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBPA block_mid pwm vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XBPB block_low forward block_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBPD block_low idle_ok block_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XBPC block allow block_low vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends reverse_comparator
