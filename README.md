@@ -30,7 +30,24 @@ schematic (sch) means the blocks' hand-written netlists, extracted (ext) means t
 is simulated from its capacitance extraction of build/gds/core.gds while the other blocks stay
 schematic. No figure comes from a model yet. RESULTS_SOURCE
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.956 | 0.950 | 0.957 | ext | d40_rl50 |
+| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 126.6 mW | 81.2 mW | 184.3 mW | ext | d40_rl50 |
+| PWM cycles in the final ten V2 periods | 20 | 20 | 20 | 20 | ext | d40_rl50 |
+| Control current from vdd | <= 200 uA at tt | 61.9 uA | 50.7 uA | 82.4 uA | ext | d40_rl50 |
+| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.010 | 1.007 | 1.012 | ext | d40_rl50 |
+| Rectifier PCE, D = 0.40, RL = 50 ohm | | 94.0% | 93.2% | 94.0% | ext | d40_rl50 |
+| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 94.8% | 94.1% | 94.6% | ext | d32_rl50 |
+| Power factor, D = 0.32, RL = 50 ohm | | 0.967 | 0.962 | 0.968 | ext | d32_rl50 |
+| M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | open | | | ext | d60_rl150 |
+| Synchronizer lag, worst of both | <= 8 deg | 1.51 deg | 1.78 deg | 2.02 deg | ext | sync |
+| Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
+| Gate non-overlap, shortest over vout | >= 3 ns | 6.40 ns | 8.17 ns | 5.54 ns | sch | deadtime |
+| Gate non-overlap, longest over vout | <= 15 ns | 9.27 ns | 12.49 ns | 7.76 ns | sch | deadtime |
+| Largest V2 of the D = 0.40 run | | 2.55 V | 2.05 V | 3.12 V | ext | d40_rl50 |
+| Power factor, stretch | >= 0.97 at tt | 0.956 (missed) | | | ext | d40_rl50 |
+| PCE at D = 0.32, stretch | >= 85% at tt | 94.8% | | | ext | d32_rl50 |
 
 Only a run of `signoff run` that ends with **SIGNOFF PASS** is signed off. The rectifier is not:
 every row that is not met yet, and every part that is not built, stands in
@@ -62,7 +79,7 @@ Other targets write records that CI does not run:
 | `make layout-image` | Redraws doc/core-layout.png from the GDS. |
 | `make crossings` | Runs the block benches at the crossing corners (fast and hot at 1.62 V, slow and hot, and passives against transistors) and writes doc/crossing-results.md. |
 | `make blocks` | Runs the block benches at the three locked corners and writes doc/block-results.md. |
-STRESS_ROW
+| `make stress` | Runs the whole rectifier at D = 0.40 and at D = 0.60, RL = 150 ohm with VPEAK = 3.0 V at every corner and writes each MOSFET's worst terminal voltages against the PDK's ratings to doc/stress-results.md. |
 ## Pins
 
 | Pin | Direction | Domain | Function |

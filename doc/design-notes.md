@@ -281,6 +281,36 @@ none of which printed a figure:
 At D = 0.60 and RL = 150 ohm IL falls to zero before each crossing, and with MP still on it
 reverses, so CL pumps the link through the bridge, which conducts both ways. The cause is the
 missing reverse-current comparator on MP.
+4. With the reverse-current comparator (below) the run went through 100 us with no stall, MP
+   off at zero current, but VPEAK read 2.19 V against 2.5 V and vout still drifted by 2.2%
+   between the last two windows (M about 1.9, the boost now in discontinuous conduction), so no
+   figure was printed. A start of mstart = 1.65 and a ratio of 1.37 stalled at 7.8 us.
+
+**Reverse current through MP at D = 0.60.** With MP held on until the next MN pulse, IL fell to
+zero before each crossing at D = 0.60, RL = 150 ohm and then reversed, so CL pumped the link
+through the bridge (d60_rl150 at tt, see above). Fix: a reverse-current comparator across MP
+(spice/reverse_comparator.spice) ends MP's conduction when lx falls below vout, and a latch keeps
+MP off until the next pwm edge. The block bench (reverse) reads a turn-off 26 to 42 ns after IL
+crosses zero and at most 32 mA of reverse current at the three corners, against a 20 ns target.
+
+**Cascode starved by body effect.** The comparator's first sense path put a 1.8 V diode under a
+g5v0d10v5 cascode with its gate at vdd, and with its source at 0.8 V the cascode passed only 5 uA
+of the 10 uA needed. Fix: a g5v0d10v5 diode and mirrors on the sense device's drain.
+
+**Comparator trip moved with vout.** Channel-length modulation moved the trip from 0.4 mV late at
+vout = 2 V to 13 mV late at 4.8 V. Fix: a copy of the sense device on vout with the same drain
+load sets the trip current.
+
+**Comparator gate kicked by lx.** With a 100 um sense device on one bias unit, the lx jump at MN
+turn-off pushed the shared gate 0.5 V above vout for 100 ns, and the latch blocked MP while 50 mA
+still flowed forward. Fix: a 40 um sense device, 40 uA of bias from vout and 0.29 pF to vout.
+
+**Slow decision on a slow input.** MP's drop changes by only 0.03 to 0.3 mV/ns, so the decision
+took 20 to 45 ns. Fix: the sense device is 4% narrower than its copy, so it trips about 2 mV early.
+
+**Re-arm chatter.** After a turn-off near zero current lx rings a few hundred mV above vout, and
+the forward detector re-armed MP up to 7 times in one phase. Fix: forward detection may clear the
+latch only after about 2 us without an MN pulse, behind a 30 ns filter.
 
 **Operating point.** signoff noted that the operating points of d40_rl50, d32_rl50 and sync
 converged only through ngspice's transient fallback. With the benches' stated initial state
