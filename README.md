@@ -28,26 +28,29 @@ The table gives each locked row at each corner. Each figure names its bench (run
 `signoff sim signoff/retimedrectifier.toml BENCH --corner CORNER`) and says where it comes from:
 schematic (sch) means the blocks' hand-written netlists, extracted (ext) means that the drawn core
 is simulated from its capacitance extraction of build/gds/core.gds while the other blocks stay
-schematic. No figure comes from a model yet. RESULTS_SOURCE
+schematic. No figure comes from a model yet. The whole-circuit figures come from single
+`signoff sim` runs of each bench deck at each corner on this revision's netlists (the deadtime
+figures from the same command on the deadtime bench); the trip figure from `signoff sim ... trip
+--corner tt` with 30 samples. A whole `signoff run` and CI were not run on this revision.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.956 | 0.950 | 0.957 | ext | d40_rl50 |
-| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 126.6 mW | 81.2 mW | 184.3 mW | ext | d40_rl50 |
+| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.955 | 0.956 | 0.957 | ext | d40_rl50 |
+| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 126.5 mW | 80.1 mW | 184.2 mW | ext | d40_rl50 |
 | PWM cycles in the final ten V2 periods | 20 | 20 | 20 | 20 | ext | d40_rl50 |
-| Control current from vdd | <= 200 uA at tt | 61.9 uA | 50.7 uA | 82.4 uA | ext | d40_rl50 |
-| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.010 | 1.007 | 1.012 | ext | d40_rl50 |
-| Rectifier PCE, D = 0.40, RL = 50 ohm | | 94.0% | 93.2% | 94.0% | ext | d40_rl50 |
-| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 94.8% | 94.1% | 94.6% | ext | d32_rl50 |
-| Power factor, D = 0.32, RL = 50 ohm | | 0.967 | 0.962 | 0.968 | ext | d32_rl50 |
+| Control current from vdd | <= 200 uA at tt | 83.8 uA | 71.0 uA | 105.9 uA | ext | d40_rl50 |
+| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.010 | 1.005 | 1.012 | ext | d40_rl50 |
+| Rectifier PCE, D = 0.40, RL = 50 ohm | | 93.9% | 93.2% | 93.9% | ext | d40_rl50 |
+| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 94.7% | 93.9% | 94.5% | ext | d32_rl50 |
+| Power factor, D = 0.32, RL = 50 ohm | | 0.967 | 0.964 | 0.968 | ext | d32_rl50 |
 | M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | open | | | ext | d60_rl150 |
-| Synchronizer lag, worst of both | <= 8 deg | 1.51 deg | 1.78 deg | 2.02 deg | ext | sync |
+| Synchronizer lag, worst of both | <= 8 deg | 1.53 deg | 1.57 deg | 2.12 deg | ext | sync |
 | Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
-| Gate non-overlap, shortest over vout | >= 3 ns | 6.40 ns | 8.17 ns | 5.54 ns | sch | deadtime |
-| Gate non-overlap, longest over vout | <= 15 ns | 9.27 ns | 12.49 ns | 7.76 ns | sch | deadtime |
-| Largest V2 of the D = 0.40 run | | 2.55 V | 2.05 V | 3.12 V | ext | d40_rl50 |
-| Power factor, stretch | >= 0.97 at tt | 0.956 (missed) | | | ext | d40_rl50 |
-| PCE at D = 0.32, stretch | >= 85% at tt | 94.8% | | | ext | d32_rl50 |
+| Gate non-overlap, shortest over vout | >= 3 ns | 6.51 ns | 8.30 ns | 5.67 ns | sch | deadtime |
+| Gate non-overlap, longest over vout | <= 15 ns | 9.18 ns | 12.51 ns | 7.73 ns | sch | deadtime |
+| Largest V2 of the D = 0.40 run | | 2.54 V | 2.05 V | 3.10 V | ext | d40_rl50 |
+| Power factor, stretch | >= 0.97 at tt | 0.955 (missed) | | | ext | d40_rl50 |
+| PCE at D = 0.32, stretch | >= 85% at tt | 94.7% | | | ext | d32_rl50 |
 
 Only a run of `signoff run` that ends with **SIGNOFF PASS** is signed off. The rectifier is not:
 every row that is not met yet, and every part that is not built, stands in
@@ -55,7 +58,7 @@ every row that is not met yet, and every part that is not built, stands in
 
 The core (both synchronizers and the PWM comparator) is drawn by layout/core.py and signed off on
 its own by signoff/core.toml: DRC (KLayout and Magic) and LVS clean, 88.6 x 95.5 um (8458 um2),
-and a trip-difference sigma of CORE_TRIP mV over 30 mismatch samples on the extraction.
+and a trip-difference sigma of 2.91 mV over 30 mismatch samples on the extraction.
 
 ![Core layout](doc/core-layout.png)
 
@@ -69,7 +72,7 @@ module from PyPI where no Python has it.
 | Command | What it does |
 |---|---|
 | `make main` | Draws the core and simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner, with the core extracted, and prints its figures (about 5 minutes on one core). `make main CORNER=ss_cold` picks another corner. |
-| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this. CI_TIME |
+| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this. It has not yet been run whole on this revision; the estimate is about 100 CPU-minutes. |
 
 Other targets write records that CI does not run:
 
