@@ -29,7 +29,8 @@ the bench and corner that made it.
        and takes the largest absolute difference between edge and crossing, so an early edge
        counts too.
      - sync bench (lag_deg, low-terminal voltage and crossing current printed)
-     - Met at tt (0.28 deg) and ss_cold (5.6 deg), sync, schematic. Open at ff_hot.
+     - Met at every corner: 1.49, 1.79 and 2.13 deg at tt, ss_cold and ff_hot (sync, core
+       extracted, CI run of this revision).
    * - 2
      - The ramp was discharged only at the ps edge, so every set found it at 0.71 to 0.90 V,
        above vd and above E1. The latch then never sets, or gives 20 ns pulses.
@@ -48,7 +49,8 @@ the bench and corner that made it.
        VPEAK = 2.0 V), widen the devices and threshold-compensate the gates.
      - bridge block bench, d32_rl50 at ss_cold, d60_rl150 at tt
      - Bridge bench: 0.558, 0.599 and 0.565 ohm at tt, ss_cold and ff_hot, with no body-diode
-       conduction. PCE at D = 0.32 is not measured yet (d32_rl50 has not settled).
+       conduction. PCE at D = 0.32 is 94.7, 93.9 and 94.5% at tt, ss_cold and ff_hot (d32_rl50,
+       CI run). M(0.6) is open (row 13).
    * - 4
      - The ramp slope is ibias/CC and the MIM moves CC by 12%, so a fixed vd gives D from 0.38
        to 0.49 over the corners, and a weak stage could pass the M row at a larger D.
@@ -61,11 +63,12 @@ the bench and corner that made it.
      - The link is a Thevenin source, not a current source, so setting VTX by rule misses
        VPEAK by up to 50%. VOUT settles with 30 to 77 us time constants.
      - major
-     - Each bench sets VPEAK to the corner's value within 1% with an amplitude loop on the
-       transmitter, and prints figures only once mean VOUT changes by at most 0.25% between
-       the last two ten-period windows.
+     - Each bench sets the transmitter amplitude from the VPEAK ratio expected at its duty and
+       load, refuses figures unless VPEAK is within 1% of the corner's value, and prints figures
+       only once mean VOUT changes by at most the smaller of 0.25% and 1% x (e^(T/tau) - 1)
+       between the last two ten-period windows (row 22).
      - d32_rl50, d40_rl50, d60_rl150
-     - Built.
+     - Built. VPEAK within 0.5% in every d40_rl50 and d32_rl50 run of the CI run.
    * - 6
      - MP's drain in its n-well is the emitter of a vertical PNP. With MP held off, about 95%
        of its body-diode current goes into the substrate, which BSIM returns to the body.
@@ -104,8 +107,10 @@ the bench and corner that made it.
      - major
      - A missing-edge timer in the ramp ends conduction within two half periods, and a
        reverse-current comparator turns MP off at zero current.
-     - link-loss run at ff_hot
-     - Not built (pending).
+     - link-loss run at ff_hot; reverse bench
+     - MP's reverse-current comparator is built (reverse bench): it turns MP off 26 to 42 ns
+       after IL crosses zero, against 20 ns (pending). The timer and the link-loss run are not
+       built (pending).
    * - 11
      - 14 mV per synchronizer gives 19.8 mV for the pair, so 30 samples of a design on budget
        fail the 20 mV sigma about 43% of the time.
@@ -132,8 +137,8 @@ the bench and corner that made it.
        VTX and the Thevenin source were recomputed, and the benches set VPEAK by their
        amplitude loop.
      - d60_rl150 at tt; the ideal-switch comparison in the design notes
-     - Fixed on the board model. M(0.6) itself is not measured yet (d60_rl150 does not finish
-       within its point budget).
+     - Fixed on the board model. d60_rl150 at tt now runs through its 100 us but prints no
+       figure, because vout still drifts by 2.1% (pending, attempts in the design notes).
    * - 14
      - The supply selector's cross-coupled PMOS are both off while vout is within a threshold of
        vdd, and vhi sits 0.4 to 0.75 V low. The MP pre-driver stops, so at ss_cold (VOUT about
@@ -160,10 +165,10 @@ the bench and corner that made it.
        at ff_hot; the operating point needs fallbacks and the loops spend the run catching up.
      - major
      - The transmitter ramps over 4 us, vout is held on a ramp and trimmed to its own operating
-       point before it runs free, the duty loop starts behind two 1 us poles and the amplitude
-       loop only trims once the link has built up.
+       point before it runs free, and the duty loop starts behind two 1 us poles. The
+       transmitter amplitude is set from the VPEAK ratio expected at the bench's duty and load.
      - every whole-circuit bench prints v2_max_v and refuses figures off its trims
-     - Fixed. See the README for v2_max_v and the trims at each corner.
+     - Fixed. v2_max_v is 2.54, 2.07 and 3.13 V in d40_rl50 at tt, ss_cold and ff_hot (CI run).
    * - 17
      - Runs that stall in rejected or tiny time steps reach signoff's 30 minute time-out, and
        the point budget counts accepted points only.
@@ -172,7 +177,8 @@ the bench and corner that made it.
        zone) and run the transient in 2 us sections, each bounded by 10000 time points, with
        signoff's minutes key as a last bound.
      - tests/cases/measure_point_budget.sp; the CI log
-     - Fixed for d40_rl50 at every corner. See the README for d32_rl50 and d60_rl150.
+     - Fixed. No run of the CI run reached a time-out or its section bound, and CI took 12.7
+       minutes on 8 cores.
    * - 18
      - Nothing carries IL between MN's turn-off and MP's turn-on, because MP's body diode is
        switched away with its well, so lx rises about 1.5 V above vout.

@@ -27,30 +27,35 @@ peak-detection bridge stays near 0.6, and no DC-DC converter has to follow.
 The table gives each locked row at each corner. Each figure names its bench (run it with
 `signoff sim signoff/retimedrectifier.toml BENCH --corner CORNER`) and says where it comes from:
 schematic (sch) means the blocks' hand-written netlists, extracted (ext) means that the drawn core
-is simulated from its capacitance extraction of build/gds/core.gds while the other blocks stay
-schematic. No figure comes from a model yet. The whole-circuit figures come from single
-`signoff sim` runs of each bench deck at each corner on this revision's netlists (the deadtime
-figures from the same command on the deadtime bench); the trip figure from `signoff sim ... trip
---corner tt` with 30 samples. A whole `signoff run` and CI were not run on this revision.
+is simulated from its capacitance extraction of build/gds/core.gds (build/signoff/retimedrectifier/netlists/core.spice,
+written by Magic) while the other blocks stay schematic. signoff's own table marks every row of
+this models configuration "on the schematic", whatever netlist a cell was simulated from. No
+figure comes from a model yet. Every figure below comes from one run of `.ci/run` on a clean clone
+of this revision with an empty HOME (`make test`, 8 cores, 12.7 minutes), which ended SIGNOFF
+OPEN for retimedrectifier and SIGNOFF PASS for core.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.955 | 0.956 | 0.957 | ext | d40_rl50 |
-| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 126.5 mW | 80.1 mW | 184.2 mW | ext | d40_rl50 |
+| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.955 | 0.949 | 0.957 | ext | d40_rl50 |
+| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 126.5 mW | 81.2 mW | 184.2 mW | ext | d40_rl50 |
 | PWM cycles in the final ten V2 periods | 20 | 20 | 20 | 20 | ext | d40_rl50 |
-| Control current from vdd | <= 200 uA at tt | 83.8 uA | 71.0 uA | 105.9 uA | ext | d40_rl50 |
-| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.010 | 1.005 | 1.012 | ext | d40_rl50 |
-| Rectifier PCE, D = 0.40, RL = 50 ohm | | 93.9% | 93.2% | 93.9% | ext | d40_rl50 |
+| Control current from vdd | <= 200 uA at tt | 81.6 uA | 68.7 uA | 103.9 uA | ext | d40_rl50 |
+| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.010 | 1.007 | 1.012 | ext | d40_rl50 |
+| Rectifier PCE, D = 0.40, RL = 50 ohm | | 93.9% | 93.1% | 93.9% | ext | d40_rl50 |
 | Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 94.7% | 93.9% | 94.5% | ext | d32_rl50 |
-| Power factor, D = 0.32, RL = 50 ohm | | 0.967 | 0.964 | 0.968 | ext | d32_rl50 |
+| Power factor, D = 0.32, RL = 50 ohm | | 0.967 | 0.962 | 0.968 | ext | d32_rl50 |
 | M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | open | | | ext | d60_rl150 |
-| Synchronizer lag, worst of both | <= 8 deg | 1.53 deg | 1.57 deg | 2.12 deg | ext | sync |
+| Synchronizer lag, worst of both | <= 8 deg | 1.49 deg | 1.79 deg | 2.13 deg | ext | sync |
 | Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
 | Gate non-overlap, shortest over vout | >= 3 ns | 6.51 ns | 8.30 ns | 5.67 ns | sch | deadtime |
 | Gate non-overlap, longest over vout | <= 15 ns | 9.18 ns | 12.51 ns | 7.73 ns | sch | deadtime |
-| Largest V2 of the D = 0.40 run | | 2.54 V | 2.05 V | 3.10 V | ext | d40_rl50 |
+| Largest V2 of the D = 0.40 run | | 2.54 V | 2.07 V | 3.13 V | ext | d40_rl50 |
 | Power factor, stretch | >= 0.97 at tt | 0.955 (missed) | | | ext | d40_rl50 |
 | PCE at D = 0.32, stretch | >= 85% at tt | 94.7% | | | ext | d32_rl50 |
+
+The D = 0.60 run at tt (d60_rl150) went through its 100 us and printed no figure, because its
+vout still drifted by 2.1% between the last two windows at VPEAK = 2.18 V. The planted fault
+(tests/faults/deadtime_short.patch) was caught in the same run.
 
 Only a run of `signoff run` that ends with **SIGNOFF PASS** is signed off. The rectifier is not:
 every row that is not met yet, and every part that is not built, stands in
@@ -72,7 +77,7 @@ module from PyPI where no Python has it.
 | Command | What it does |
 |---|---|
 | `make main` | Draws the core and simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner, with the core extracted, and prints its figures (about 5 minutes on one core). `make main CORNER=ss_cold` picks another corner. |
-| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this. It has not yet been run whole on this revision; the estimate is about 100 CPU-minutes. |
+| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this, in 12.7 minutes on 8 cores. |
 
 Other targets write records that CI does not run:
 
