@@ -77,4 +77,5 @@ crossings: setup layout
 .PHONY: stress
 stress: setup layout
 	-signoff sim benches/stress/stress.toml stress_d40_rl50 stress_d60_rl150 --corner tt,ss_cold,ff_hot -j 3 --out build/stress
-	python3 scripts/stress.py report --build build/stress --markdown doc/stress-results.md | tee build/stress/report.txt
+	python3 scripts/stress.py report --build build/stress --markdown doc/stress-results.md > build/stress/report.txt; \
+	  status=$$?; cat build/stress/report.txt; exit $$status

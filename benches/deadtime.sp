@@ -5,6 +5,7 @@
 .include spice/level_shifter.spice
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
+.include spice/reverse_comparator.spice
 .include spice/drive.spice
 .include spice/switches.spice
 

@@ -121,16 +121,16 @@ A figure in bold misses its target.
 | vth_mn_v |  | 0.61303 | 0.71449 | 0.86026 | 0.61303 | 0.7436 | 0.86026 | 0.61303 |
 | vth_mp_v |  | 0.78753 | 0.89632 | 1.0826 | 0.78753 | 0.94437 | 1.0826 | 0.78753 |
 | shoot_through_ma |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| vhi_error_mv |  | 0.94383 | 17.766 | 0.70088 | 0.94613 | 1.2854 | 0.70236 | 0.94775 |
-| vhi_dip_mv |  | 360.74 | 297.99 | 340.86 | 304.3 | 322.48 | 289.82 | 359.27 |
-| lx_over_vout_v |  | 2.4063 | 2.4507 | 2.4895 | 2.6176 | 2.5582 | 2.4914 | 2.6093 |
-| lx_over_well_v | <= 0.3 V | **0.65009** | **0.64868** | **0.67532** | **0.68031** | 0.73698 | 0.67431 | 0.67263 |
-| pnp_charge_pc |  | 13.744 | 10.254 | 0.4918 | 45.009 | 6.0027 | 0.18763 | 49.09 |
-| idd_ua |  | 30.736 | 29.5 | 28.701 | 34.409 | 31.143 | 28.743 | 34.195 |
+| vhi_error_mv |  | 0.9437 | 0.95014 | 0.70694 | 0.94901 | 1.2835 | 0.70435 | 0.94908 |
+| vhi_dip_mv |  | 362.39 | 298.22 | 343.6 | 305.21 | 324.22 | 290.04 | 359.85 |
+| lx_over_vout_v |  | 2.4056 | 2.4437 | 2.4911 | 2.6143 | 2.5627 | 2.4884 | 2.604 |
+| lx_over_well_v | <= 0.3 V | **0.64976** | **0.64746** | **0.67449** | **0.68068** | 0.73718 | 0.67313 | 0.67284 |
+| pnp_charge_pc |  | 13.899 | 10.011 | 0.12258 | 45.438 | 5.9938 | 0.020904 | 49.35 |
+| idd_ua |  | 49.246 | 47.338 | 45.762 | 54.606 | 49.132 | 45.862 | 54.316 |
 | passive_mn_edges |  | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
 | passive_shoot_through_ma |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| nonoverlap_min_ns | >= 3 ns | 5.0587 | 7.1663 | 6.6812 | 7.1077 | 6.4022 | 8.1736 | 5.5388 |
-| nonoverlap_max_ns | <= 15 ns | 8.1444 | 11.259 | 11.12 | 9.1978 | 9.2652 | 12.493 | 7.76 |
+| nonoverlap_min_ns | >= 3 ns | 5.1705 | 7.3039 | 6.8505 | 7.2096 | 6.5106 | 8.3038 | 5.6705 |
+| nonoverlap_max_ns | <= 15 ns | 8.1942 | 11.305 | 11.133 | 9.1453 | 9.1784 | 12.51 | 7.7258 |
 
 ### trip
 
@@ -150,7 +150,7 @@ A figure in bold misses its target.
 - ramp ontime_err_ns at ff_hot_lowvdd: 38.439 ns, target <= 25 ns (also missed at ss_cold, ff_hot)
 - ramp ontime_err_ns at ss_hot: 46.813 ns, target <= 25 ns (also missed at ss_cold, ff_hot)
 - ramp ontime_err_ns at ff_rc_high: 34.51 ns, target <= 25 ns (also missed at ss_cold, ff_hot)
-- deadtime lx_over_well_v at ff_hot_lowvdd: 0.65009 V, target <= 0.3 V (also missed at tt, ss_cold, ff_hot)
-- deadtime lx_over_well_v at ss_hot: 0.64868 V, target <= 0.3 V (also missed at tt, ss_cold, ff_hot)
-- deadtime lx_over_well_v at ss_rc_low: 0.67532 V, target <= 0.3 V (also missed at tt, ss_cold, ff_hot)
-- deadtime lx_over_well_v at ff_rc_high: 0.68031 V, target <= 0.3 V (also missed at tt, ss_cold, ff_hot)
+- deadtime lx_over_well_v at ff_hot_lowvdd: 0.64976 V, target <= 0.3 V (also missed at tt, ss_cold, ff_hot)
+- deadtime lx_over_well_v at ss_hot: 0.64746 V, target <= 0.3 V (also missed at tt, ss_cold, ff_hot)
+- deadtime lx_over_well_v at ss_rc_low: 0.67449 V, target <= 0.3 V (also missed at tt, ss_cold, ff_hot)
+- deadtime lx_over_well_v at ff_rc_high: 0.68068 V, target <= 0.3 V (also missed at tt, ss_cold, ff_hot)

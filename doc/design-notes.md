@@ -316,3 +316,15 @@ latch only after about 2 us without an MN pulse, behind a 30 ns filter.
 converged only through ngspice's transient fallback. With the benches' stated initial state
 (vout at 0 V on a held ramp, the loop integrators set by .ic) the logs of every corner show the
 operating point converging by dynamic gmin stepping, with no transient fallback.
+
+**Stress runs with the reverse-current comparator.** The stress runs were repeated with the
+comparator in place (make stress, doc/stress-results.md). The D = 0.60 runs at tt and ff_hot now
+go through 100 us, where they had stopped at 53 to 69 us, but two new faults show. The
+comparator's 1.8 V devices XDP, XQDN and XQDP see 2.2 to 2.7 V in every run, because its decision
+nodes swing beyond vdd. The D = 0.60, VPEAK = 3.0 V run at ss_cold stops at its section bound at
+4.8 us, with pwm high and vout at 1.7 V, while gp rises slowly and lx flies above vout near a V2
+crossing. Both stand in signoff/pending (reverse_comparator_stress, stress_d60_ss_cold_stall).
+The stress decks had also lost the comparator's cell in their configuration and the new nets in
+their save list, and `make stress` had returned success with no run read, because its report went
+through a pipe. The configuration and the save list are regenerated and the target now returns
+the report's status.
