@@ -187,8 +187,8 @@ the bench and corner that made it.
      - deadtime bench (lx_over_vout_v at each vout); stress run
      - Open. The deadtime bench reads lx 1.44 to 1.58 V above vout for vout of 2 V and up, and
        2.2 to 2.6 V at 0.3 and 0.6 V. The stress run (make stress, doc/stress-results.md) reads
-       lx 1.3 to 1.6 V above vout at D = 0.40, within every g5v0d10v5 rating, and MN's
-       gate-drain at 6.1 V against 5.5 V at D = 0.60, ff_hot.
+       lx 1.5 to 1.6 V above vout at D = 0.40, within every g5v0d10v5 rating, and MN's
+       gate-drain at 6.41 V against 5.5 V at D = 0.60, ff_hot (pending).
    * - 19
      - The sync bench printed lag_deg whatever MN did, and at ss_cold, where MN never switched,
        it passed sync_lag.
