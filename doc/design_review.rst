@@ -177,7 +177,7 @@ the bench and corner that made it.
        zone) and run the transient in 2 us sections, each bounded by 10000 time points, with
        signoff's minutes key as a last bound.
      - tests/cases/measure_point_budget.sp; the CI log
-     - Fixed. No run of the CI run reached a time-out or its section bound, and CI took 12.7
+     - Fixed. No run of the CI run reached a time-out or its section bound, and CI took 13.1
        minutes on 8 cores.
    * - 18
      - Nothing carries IL between MN's turn-off and MP's turn-on, because MP's body diode is
