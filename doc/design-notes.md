@@ -328,3 +328,12 @@ The stress decks had also lost the comparator's cell in their configuration and 
 their save list, and `make stress` had returned success with no run read, because its report went
 through a pipe. The configuration and the save list are regenerated and the target now returns
 the report's status.
+
+**Whole-circuit runs timed out in CI.** In one CI run on 8 cores, d40_rl50 at tt and ff_hot and
+d32_rl50 at ss_cold reached signoff's 8 minute time-out with no figure, while the runs that
+finished took 7.7 to 8.0 minutes (d60_rl150 8.4 minutes against its 12). Each run was
+inside its time-point bound. The runs of an earlier CI run had all finished just inside 8
+minutes, so the keys had no margin over the CPU time of eight runs sharing eight cores. Fix: the
+minutes keys are 15 for d40_rl50 and d32_rl50 and 20 for d60_rl150, and the point bound of
+benches/board/transient.spice stays the bound that ends a stalled run. The runs still take
+about 8 minutes each under that load, above the plan's 5 CPU-minutes a run.
