@@ -177,8 +177,9 @@ the bench and corner that made it.
        zone) and run the transient in 2 us sections, each bounded by 10000 time points, with
        signoff's minutes key as a last bound.
      - tests/cases/measure_point_budget.sp; the CI log
-     - Fixed. No run of the CI run reached a time-out or its section bound, and CI took 13.1
-       minutes on 8 cores.
+     - Fixed. No run of the last CI run reached a time-out or its section bound, and CI took
+       13.4 minutes on 8 cores. Each 100 us run takes about 8 minutes when eight share eight
+       cores, above the plan's 5, so the minutes keys are 15 and 20.
    * - 18
      - Nothing carries IL between MN's turn-off and MP's turn-on, because MP's body diode is
        switched away with its well, so lx rises about 1.5 V above vout.

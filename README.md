@@ -31,7 +31,7 @@ is simulated from its capacitance extraction of build/gds/core.gds (build/signof
 written by Magic) while the other blocks stay schematic. signoff's own table marks every row of
 this models configuration "on the schematic", whatever netlist a cell was simulated from. No
 figure comes from a model yet. Every figure below comes from one run of `.ci/run` on a clean clone
-of this revision with an empty HOME (`make test`, 8 cores, 13.1 minutes and 75 CPU-minutes), which ended SIGNOFF
+of this revision with an empty HOME (`make test`, 8 cores, 13.4 minutes and 79 CPU-minutes), which ended SIGNOFF
 OPEN for retimedrectifier and SIGNOFF PASS for core.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
@@ -77,7 +77,7 @@ module from PyPI where no Python has it.
 | Command | What it does |
 |---|---|
 | `make main` | Draws the core and simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner, with the core extracted, and prints its figures (about 5 minutes on one core). `make main CORNER=ss_cold` picks another corner. |
-| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this, in 13.1 minutes on 8 cores (75 CPU-minutes). |
+| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this, in 13.4 minutes on 8 cores (79 CPU-minutes). |
 
 Other targets write records that CI does not run:
 
