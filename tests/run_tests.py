@@ -95,6 +95,14 @@ def main():
             passed += 1
             print(f"pass {name}", flush=True)
     print(f"{passed} passed, {failed} failed")
+
+    # Run the other test scripts, one a measurement or parser
+    for script in sorted((ROOT / "tests").glob("test_*.py")):
+        print(f"run {script.name}", flush=True)
+        result = subprocess.run([sys.executable, str(script)], cwd=ROOT)
+        if result.returncode != 0:
+            print(f"FAIL {script.name}: exit {result.returncode}", flush=True)
+            failed += 1
     return 1 if failed else 0
 
 
