@@ -79,3 +79,21 @@ stress: setup layout
 	-signoff sim benches/stress/stress.toml stress_d40_rl50 stress_d60_rl150 --corner tt,ss_cold,ff_hot -j 3 --out build/stress
 	python3 scripts/stress.py report --build build/stress --markdown doc/stress-results.md > build/stress/report.txt; \
 	  status=$$?; cat build/stress/report.txt; exit $$status
+
+# Sequencer: its co-simulation image, its Icarus benches and its flow
+# signoff's startup bench loads the image through d_cosim, so make test builds it first.
+COSIM_IMAGE := build/cosim/sequencer.vvp
+.PHONY: cosim logic flow
+signoff: $(COSIM_IMAGE)
+
+cosim: $(COSIM_IMAGE)
+
+$(COSIM_IMAGE): rtl/sequencer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s sequencer -o $@ $<
+
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt --out build/logic-bench
+
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt --out build/flow-bench

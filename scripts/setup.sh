@@ -7,6 +7,7 @@ missing=()
 command -v ngspice >/dev/null || missing+=(ngspice)
 command -v python3 >/dev/null || missing+=(python3)
 command -v iverilog >/dev/null || missing+=(iverilog)
+command -v yosys >/dev/null || missing+=(yosys)
 if [ ${#missing[@]} -gt 0 ]; then
   echo "setup: installing ${missing[*]}"
   apt-get update -q
@@ -28,4 +29,23 @@ if [ ! -d "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined" ]; then
   echo "setup: sky130A is missing under ${PDK_ROOT:-/opt/pdk}" >&2
   exit 1
 fi
-echo "setup: ngspice, python3 with klayout, signoff and sky130A are present"
+
+# Check the sequencer's tools
+ivlng="$(dirname "$(command -v ngspice)")/../lib/ngspice/ivlng.so"
+if [ ! -f "$ivlng" ]; then
+  echo "setup: ngspice has no Icarus co-simulation library ($ivlng); build ngspice with Icarus's libvvp" >&2
+  exit 1
+fi
+if ! TMPDIR=/tmp yosys -q -p 'help read_slang' >/dev/null 2>&1; then
+  echo "setup: this yosys has no read_slang; the flow needs a yosys with the slang front end" >&2
+  exit 1
+fi
+if ! command -v openroad >/dev/null; then
+  echo "setup: openroad is missing; the flow needs OpenROAD, which Debian does not package" >&2
+  exit 1
+fi
+if [ ! -f "${FLOW_HOME:-}/Makefile" ]; then
+  echo "setup: FLOW_HOME must point to the flow folder of OpenROAD-flow-scripts" >&2
+  exit 1
+fi
+echo "setup: ngspice with Icarus co-simulation, python3 with klayout, yosys, openroad, the flow, signoff and sky130A are present"
