@@ -1,0 +1,51 @@
+Start-up of the whole rectifier with the sequencer, D = 0.40, RL = 50 ohm
+
+.include spice/bias.spice
+.include spice/bridge.spice
+.include spice/switches.spice
+.include spice/core.spice
+.include spice/ramp.spice
+.include spice/deadtime.spice
+.include spice/level_shifter.spice
+.include spice/supply_select.spice
+.include spice/gate_driver.spice
+.include spice/reverse_comparator.spice
+
+* The bench's own enable source never rises: the sequencer drives pwm_en.
+.param dduty=0.40 rl=50 mstart=0.72 amplitude_ratio={vpeak > 2.75 ? 1.572 : 1.582} hold_ramp=6u enable_time=1
+.include benches/board/whole.spice
+
+* Start the duty loop once the PWM runs
+* With MN idle through the 32 passive periods (about 65 us) the loop would wind vd up to its
+* clamp. This later definition replaces the 6 us of whole.spice.
+.param loop_start=70u
+
+* Reset and the 10 MHz clock
+.param reset_release=0.5u
+Vreset reset 0 pwl(0 0 {reset_release} 0 {reset_release+1n} {vdd})
+Vreset_time reset_time 0 {reset_release}
+Vclock clock 0 pulse(0 {vdd} 37n 1n 1n 49n 100n)
+
+* Sequencer through Icarus
+* The inputs form one vector and the output another, in the order of the module's ports.
+Asequencer_in [clock reset ps_p] [clock_d reset_d ps_d] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+Asequencer [clock_d reset_d ps_d] [enable_d] sequencer_logic
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer.vvp"]
+Asequencer_out [enable_d] [sequencer_enable] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+Rsequencer sequencer_enable pwm_en 100
+
+* Disconnect the bench's own enable source
+.control
+alter renable 1e12
+.endc
+
+* Run length and the time points allowed for each 2 us section
+.control
+let run_stop = 130u
+let section_points = 10000
+.endc
+.include benches/board/transient.spice
+.include benches/board/startup.spice
+.end

@@ -337,3 +337,24 @@ minutes, so the keys had no margin over the CPU time of eight runs sharing eight
 minutes keys are 15 for d40_rl50 and d32_rl50 and 20 for d60_rl150, and the point bound of
 benches/board/transient.spice stays the bound that ends a stalled run. The runs still take
 about 8 minutes each under that load, above the plan's 5 CPU-minutes a run.
+
+## Sequencer, flow and start-up
+
+**A ps_p already high at reset release counted as an edge.** The first cut reset its ps_p
+synchronizer to zeros, so when rst_n was released during the high half of ps_p the edge detector
+saw a rising edge at once, and pwm_en rose after 31 real periods (sequencer testbench, power-up
+case). Fix: the synchronizer stages reset high, so only a rising edge that follows a sampled low
+is counted.
+
+**Testbench counted an edge inside the reset release.** The sequencer leaves reset two clocks
+after rst_n rises, and one testbench release fell on a ps_p edge, which the testbench counted and
+the sequencer could not see (33 edges read against 32). Fix: the testbench releases rst_n 300 ns
+after a ps_p edge, so no edge falls inside the release.
+
+**Flow report took INF for a slack.** OpenSTA prints INF where no path is constrained, and the
+first report reader took it as a number, so the worse of setup and hold became the other one
+(test case flow_slow_garbled). Fix: a slack must be a finite number, or the flow prints no figure.
+
+**Half periods miscounted in the start-up measure.** The edge count of each passive half period
+is a mean times a length, which is not exactly 1, so the first start-up run at tt marked all 37
+half periods bad. Fix: the count is compared with 1 within 0.5.
