@@ -21,7 +21,8 @@ if t_first < t_release
   let t_first = tend
   echo "note: no MN pulse after reset release"
 end
-echo "first_pulse_us = $&t_first"
+let first_pulse_us = t_first * 1e6
+echo "first_pulse_us = $&first_pulse_us"
 
 * Find the edges of both synchronizers
 let points = length(time)
