@@ -15,10 +15,17 @@ Start-up of the whole rectifier with the sequencer, D = 0.40, RL = 50 ohm
 .param dduty=0.40 rl=50 mstart=0.72 amplitude_ratio={vpeak > 2.75 ? 1.572 : 1.582} hold_ramp=6u enable_time=1
 .include benches/board/whole.spice
 
+* Hold vout at its passive-mode value until the count is nearly done
+* whole.spice trims the held value to where the hold carries no current. With vout free from
+* 30 us in passive mode the time step collapsed at 37.9 us (tt), so vout runs free from 62 us,
+* just before the first MN pulse at about 65 us.
+.param settle_start=62u
+
 * Start the duty loop once the PWM runs
-* With MN idle through the 32 passive periods (about 65 us) the loop would wind vd up to its
-* clamp. This later definition replaces the 6 us of whole.spice.
+* With MN idle through the 32 passive periods the loop would wind vd up to its clamp.
 .param loop_start=70u
+
+* Both definitions above replace those of whole.spice, because ngspice keeps the last one.
 
 * Reset and the 10 MHz clock
 .param reset_release=0.5u
