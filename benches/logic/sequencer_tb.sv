@@ -118,7 +118,6 @@ module sequencer_tb;
 
     initial begin
         real m_enabled;
-        realtime link_fall;
         realtime last_edge;
         realtime delay;
 
@@ -172,7 +171,6 @@ module sequencer_tb;
         @(posedge ps_p);
         #700;
         link_on = 1'b0;
-        link_fall = $realtime;
         last_edge = last_ps_edge;
         fork
             wait (pwm_en === 1'b0);
