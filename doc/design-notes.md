@@ -358,3 +358,19 @@ first report reader took it as a number, so the worse of setup and hold became t
 **Half periods miscounted in the start-up measure.** The edge count of each passive half period
 is a mean times a length, which is not exactly 1, so the first start-up run at tt marked all 37
 half periods bad. Fix: the count is compared with 1 within 0.5.
+
+**Start-up run stalls in passive mode.** The start-up bench stops at its section bound in
+passive mode, before the first MN pulse, at every corner run so far. At tt with vout free from
+30 us it stopped at 37.90 us, and with vout held until 62 us it stopped at 43.90 us. At ss_cold
+(vout held) it stopped at 31.89 us. A run of the same bench body without the sequencer (pwm_en
+held low, every node saved, tt) stopped at 37.90 us as well, on a rising edge of ps_n. There the
+time step fell to 2e-18 s while ps_n, the output stage of the ps_n synchronizer
+(xcore.xsync_n_ob) and the ramp's ps_n one-shot and set path (xramp.n_tail, xramp.shot_mid,
+xramp.set_mid) moved together. With pwm_en low, set_mid sits between XSTA and XSTB with XSTB off,
+so it is held by junctions and gmin alone. The sequencer and its co-simulation take no part in the
+stall. Open: the fix belongs in the ramp or the synchronizer, and the start-up rows stay open.
+
+**Extra synchronizer edges in passive mode at ss_cold.** The same ss_cold run found three half
+periods without exactly one edge on each synchronizer: a ps_n edge early in the half period from
+1.11 to 1.99 us while the transmitter still ramps up, and three ps_p edges in the half period
+from 7.93 to 8.88 us. The start-up measure refuses to print in that case. Open.
