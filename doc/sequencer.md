@@ -64,3 +64,28 @@ check's net violations on the final layout.
 
 The planted fault tests/faults/sequencer_count.patch, which raises pwm_en at the 33rd edge, gives
 4 failed checks in the same testbench.
+
+## Start-up bench
+
+The start-up bench (benches/startup.sp, measures in benches/board/startup.spice) runs the whole
+rectifier with the sequencer in the loop. ngspice loads build/cosim/sequencer.vvp through d_cosim
+and Icarus, with {clk, rst_n, ps_p} as one input vector and pwm_en as the output. The bench gives
+a 10 MHz clock with 1 ns edges, releases rst_n at 0.5 us, runs at D = 0.40 and RL = 50 ohm with
+the corner's vpeak, and holds vout at its trimmed passive-mode value until 62 us. The duty loop
+starts at 70 us, after the first MN pulse. The run is 130 us long, with at most 10000 time points
+in each 2 us section.
+
+passive_periods counts the rising edges of ps_p from the reset release to the first MN pulse,
+and m is mean vout over mean VPEAK in the final 4 us. Neither is printed unless every passive
+half period, taken between V2 crossings moved 8 deg earlier, holds exactly one edge of each
+synchronizer, and unless duty is within 0.005 of 0.40 and VPEAK within 1% of the corner's value
+at the end. tests/test_startup.py checks these measures on synthetic waveforms.
+
+| Corner | passive_periods | m | Run |
+|---|---|---|---|
+| tt | none | none | stopped in passive mode at 43.90 us at its section bound |
+| ss_cold | none | none | stopped in passive mode at 31.89 us, with three irregular half periods |
+| ff_hot | 32 | 1.009 | 130 us, duty 0.3999, VPEAK 2.997 V, first MN pulse at 63.91 us |
+
+Every run is `signoff sim signoff/retimedrectifier.toml startup --corner CORNER` on the
+schematic blocks with the core extracted. The stalls are described in doc/design-notes.md.
