@@ -97,3 +97,10 @@ logic: setup
 
 flow: setup
 	signoff sim $(CONFIG) flow --corner tt --out build/flow-bench
+
+# Waveforms around a V2 crossing for the datasheet
+.PHONY: plots
+plots: setup layout
+	signoff sim benches/plots/plots.toml crossing --corner tt -j 1 --out build/plots
+	python3 scripts/plot_waves.py build/plots/spec/crossing/tt/crossing.txt doc/crossing-waves.png \
+	  --title "D = 0.40, RL = 50 ohm, tt, core extracted (make plots, bench crossing)"
