@@ -79,3 +79,12 @@ stress: setup layout
 	-signoff sim benches/stress/stress.toml stress_d40_rl50 stress_d60_rl150 --corner tt,ss_cold,ff_hot -j 3 --out build/stress
 	python3 scripts/stress.py report --build build/stress --markdown doc/stress-results.md > build/stress/report.txt; \
 	  status=$$?; cat build/stress/report.txt; exit $$status
+
+# Model curves from the block benches at each corner, and the model's check against the transistors
+# Both write doc/model-results.md. The check runs four whole-circuit points at tt, two at a time.
+.PHONY: model-curves model-check
+model-curves: setup layout
+	python3 model/curves.py curves
+
+model-check: setup layout
+	python3 model/curves.py check

@@ -26,12 +26,36 @@ Bload vrect 0 i = 10m + 150m * abs(v(srcp, srcn)) / {vpeak}
 
 Xbridge ac_p ac_n rect vdd vbn 0 bridge
 
+* Second bridge under the boost's current
+* The sink is the lossless inductor current of the boost stage at D = 0.40 with the board's
+* 4.7 uH, restarted from zero at every crossing as MP's reverse-current comparator leaves it:
+* it rises while MN is on and falls once MP connects vout = 2 VPEAK / (pi (1 - D)).
+.param boost_duty=0.40 boost_l=4.7u boost_pi=3.141592654
+.param boost_w={2 * boost_pi * 500k * boost_l}
+.param boost_a={vpeak / boost_w} boost_b={2 * vpeak / (boost_pi * (1 - boost_duty)) / boost_w}
+.param boost_theta={boost_pi * boost_duty}
+Vsupply_boost vddsrc_boost 0 {vdd}
+Rsupply_boost vddsrc_boost vdd_boost 1
+Ibias_boost vddbias vbn_boost 10u
+Rbias_boost vddbias vbn_boost 10meg
+Xbias_boost vbn_boost vbp_boost vddbias 0 bias
+Vres_boost srcp_boost srcn_boost sin(0 {vpeak} 500k)
+Rresp_boost srcp_boost ac_p_boost 0.25
+Rresn_boost srcn_boost ac_n_boost 0.25
+Rleak_boost srcn_boost 0 100meg
+Vsense_boost rect_boost vrect_boost 0
+Cdecouple_boost vrect_boost 0 1n
+Btheta theta 0 v={boost_pi} * (1e6 * time - floor(1e6 * time))
+Bload_boost vrect_boost 0 i = max(0, {boost_a} * (1 - cos(v(theta))) - {boost_b} * max(0, v(theta) - {boost_theta}))
+Xbridge_boost ac_p_boost ac_n_boost rect_boost vdd_boost vbn_boost 0 bridge
+
 .save v(ac_p) v(ac_n) v(vrect) i(vsense) i(vsupply) v(xbridge.vcn)
 + @q.xbridge.xqp.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic] @q.xbridge.xqn.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]
 + @q.xbridge.xqp.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xbridge.xqn.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
 + @m.xbridge.xmnp.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbridge.xmnn.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xbridge.xmpp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbridge.xmpn.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xbridge.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]
++ v(ac_p_boost) v(ac_n_boost) v(vrect_boost) i(vsense_boost)
 
 .control
 set num_threads=1
@@ -137,6 +161,16 @@ echo "off_leak_ma = $&off_leak_ma"
 * Measure the bridge current from vdd
 let ivdd_ua = -mean(i(vsupply)[first,last]) * 1e6
 echo "ivdd_ua = $&ivdd_ua"
+
+* Measure the mean drop under the boost's current
+let boost_drop = abs(v(ac_p_boost) - v(ac_n_boost)) - v(vrect_boost)
+let boost_current = i(vsense_boost)
+let boost_current_ma = mean(boost_current[first,last]) * 1e3
+let r_mean_ohm = mean(boost_drop[first,last]) / mean(boost_current[first,last])
+echo "boost_current_ma = $&boost_current_ma"
+let r_boost_loss_ohm = mean((boost_drop * boost_current)[first,last]) / mean((boost_current * boost_current)[first,last])
+echo "r_mean_ohm = $&r_mean_ohm"
+echo "r_boost_loss_ohm = $&r_boost_loss_ohm"
 .endc
 
 .end

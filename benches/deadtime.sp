@@ -126,6 +126,7 @@ foreach voutheld 0.3 0.6 1.2 1.6 1.8 2.0 2.55 3.6 4.8
   let mn_down = down * cross + (1 - down) * 10
 
   * Measure both edges in each period
+  let lx_vout = v(lx) - v(vout)
   let found = 0
   let mn_found = 0
   let period = 1
@@ -145,6 +146,9 @@ foreach voutheld 0.3 0.6 1.2 1.6 1.8 2.0 2.55 3.6 4.8
       let rising = (tmnon - tmpoff) * 1e9
       let falling = (tmpon - tmnoff) * 1e9
       echo "vout $voutheld V, period $&period: MP off to MN on $&rising ns, MN off to MP on $&falling ns"
+      let gap = (t1 gt tmnoff) * (t0 lt tmpon)
+      let overshoot_v_ns = mean(gap * 0.5 * (lx_vout[0,points-2] + lx_vout[1,points-1]) * (t1 - t0)) * (points - 1) * 1e9
+      echo "vout $voutheld V, period $&period: lx above vout by $&overshoot_v_ns V ns from MN off to MP on"
       if rising < $shortest
         set shortest = "$&rising"
       end

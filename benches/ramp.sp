@@ -130,7 +130,9 @@ if count = 16
   echo "on-times in ns: $&ontime"
   echo "ontime_d05_ns = $&ontime_d05_ns"
   echo "spread_d05_ns = $&spread_d05_ns"
+  let vd_d40_v = level[1]
   echo "ontime_d40_ns = $&ontime_d40_ns"
+  echo "vd_d40_v = $&vd_d40_v"
   echo "spread_d40_ns = $&spread_d40_ns"
   echo "ontime_d60_ns = $&ontime_d60_ns"
   echo "spread_d60_ns = $&spread_d60_ns"

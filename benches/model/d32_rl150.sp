@@ -1,0 +1,25 @@
+Whole rectifier at D = 0.32, RL = 150 ohm, for the model check
+
+.include spice/bias.spice
+.include spice/bridge.spice
+.include spice/switches.spice
+.include spice/core.spice
+.include spice/ramp.spice
+.include spice/deadtime.spice
+.include spice/level_shifter.spice
+.include spice/supply_select.spice
+.include spice/gate_driver.spice
+.include spice/reverse_comparator.spice
+
+* Start and transmitter ratio estimated from the link's load, not yet trimmed by a run
+.param dduty=0.32 rl=150 mstart=1.10 amplitude_ratio=2.2 hold_ramp=6u enable_time=2u
+.include benches/board/whole.spice
+
+* Run length and the time points allowed for each 2 us section
+.control
+let run_stop = 100u
+let section_points = 10000
+.endc
+.include benches/board/transient.spice
+.include benches/board/measure.spice
+.end

@@ -1,0 +1,26 @@
+Whole rectifier at D = 0.40, RL = 50 ohm, compared with the model
+
+.include spice/bias.spice
+.include spice/bridge.spice
+.include spice/switches.spice
+.include spice/core.spice
+.include spice/ramp.spice
+.include spice/deadtime.spice
+.include spice/level_shifter.spice
+.include spice/supply_select.spice
+.include spice/gate_driver.spice
+.include spice/reverse_comparator.spice
+
+.param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio={vpeak > 2.75 ? 1.572 : 1.582} hold_ramp=6u enable_time=2u
+.include benches/board/whole.spice
+
+* Run length and the time points allowed for each 2 us section
+* 90 us is the shortest run that settles with margin: at tt vout drifts by -0.09% between the
+* last two windows at 90 us and by -0.20% at 80 us, against the 0.25% that the measures allow.
+.control
+let run_stop = 90u
+let section_points = 10000
+.endc
+.include benches/board/transient.spice
+.include benches/board/measure.spice
+.end
