@@ -43,8 +43,11 @@ def main():
     error = blocks.vout_error_pct(model["model_vout_v"], point["vout_v"])
 
     # Print the figures
+    dead = blocks.deadtime_point(deadtime_text, blocks.lossless_vout(point["vpeak"], point["duty"]))
     for name, value in parameters.items():
         print(f"param_{name} = {value:.6g}")
+    print(f"deadtime_vout_held_v = {dead['vout_held_v']:.6g}")
+    print(f"deadtime_mn_off_to_mp_on_ns = {dead['dead_ns']:.6g}")
     print(f"transistor_duty = {point['duty']:.6g}")
     print(f"transistor_vpeak_v = {point['vpeak']:.6g}")
     print(f"transistor_vout_v = {point['vout_v']:.6g}")

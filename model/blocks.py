@@ -71,6 +71,11 @@ def failures(text):
     return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
 
 
+def lossless_vout(vpeak, duty):
+    """VOUT of the lossless stage, which picks the deadtime bench's held vout."""
+    return 2 * vpeak / (math.pi * (1 - duty))
+
+
 def deadtime_point(text, vout_expected):
     """MN-off to MP-on interval and lx's overshoot area at the held vout nearest the expected one."""
     intervals, areas = {}, {}
@@ -109,8 +114,7 @@ def parameters(blocks, deadtime_text, vpeak, duty, vdd):
                         ("switches ron_mn_ohm", switches["ron_mn_ohm"]), ("switches ron_mp_ohm", switches["ron_mp_ohm"])]:
         if value <= 0:
             raise ModelError(f"{name} is not positive: {value}")
-    vout_expected = 2 * vpeak / (math.pi * (1 - duty))
-    dead = deadtime_point(deadtime_text, vout_expected)
+    dead = deadtime_point(deadtime_text, lossless_vout(vpeak, duty))
     delay_ns = ramp["ontime_d40_ns"] - ramp["vd_d40_v"] / ramp["slope_v_per_us"] * 1e3
     return BOARD | {
         "r_bridge_ohm": bridge["r_mean_ohm"],
@@ -121,7 +125,6 @@ def parameters(blocks, deadtime_text, vpeak, duty, vdd):
         "vth_mn_v": deadtime["vth_mn_v"],
         "vth_mp_v": deadtime["vth_mp_v"],
         "vdd_v": vdd,
-        "dead_ns": dead["dead_ns"],
         "overshoot_v_ns": dead["overshoot_v_ns"],
         "delay_ns": delay_ns,
         "ramp_v_per_us": ramp["slope_v_per_us"],

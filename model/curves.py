@@ -2,6 +2,7 @@
 """Model curves and their check against the transistors"""
 import argparse
 import csv
+import os
 import subprocess
 import sys
 import tomllib
@@ -16,6 +17,7 @@ CHECK_CONFIG = "benches/model/check.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 DUTIES = [round(0.05 * step, 2) for step in range(1, 15)]
 LOADS = [50.0, 150.0]
+DISCONTINUOUS_MA = -5.0
 CURVES_CSV = ROOT / "doc" / "model-curves.csv"
 CHECK_CSV = ROOT / "doc" / "model-check.csv"
 RESULTS = ROOT / "doc" / "model-results.md"
@@ -34,7 +36,8 @@ def corner_settings():
 
 
 def signoff_sim(config, benches, corners, folder):
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--samples", "0", "-j", "2",
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--samples", "0",
+               "-j", os.environ.get("JOBS", "2"),
                "--out", str(folder)]
     print("model-curves: " + " ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT)
@@ -98,6 +101,11 @@ def plot(rows, figure, label, path):
     print(f"model-curves: wrote {path.relative_to(ROOT)}", flush=True)
 
 
+def figures(row):
+    mark = "*" if float(row["crossing_ma"]) < DISCONTINUOUS_MA else ""
+    return f"{float(row['m']):.3f}{mark} | {float(row['pf']):.3f}{mark} | {float(row['pce_pct']):.1f}%{mark}"
+
+
 def render():
     curves, checks = read_csv(CURVES_CSV), read_csv(CHECK_CSV)
     lines = [
@@ -112,6 +120,11 @@ def render():
         "--corner tt,ss_cold,ff_hot --samples 0` (schematic blocks), and VPEAK is the corner's value.",
         "The model holds D at the ramp's limits, so where the duty used differs from D, the ramp's",
         "reset at 0.7 VREF limits the on-time at that corner.",
+        "",
+        "M(D) describes a stage whose inductor current runs continuously. Where the crossing current",
+        f"of the model's waveform is below {DISCONTINUOUS_MA:g} mA, the stage runs in discontinuous conduction, M then",
+        "rises above M(D), and the model's M, PF and PCE there are marked with an asterisk. Most points",
+        "at 150 ohm are marked.",
         "",
         "![M(D) from the model](model-m.png)",
         "![PF from the model](model-pf.png)",
@@ -134,9 +147,8 @@ def render():
             if set(pair) != set(LOADS):
                 continue
             low, high = pair[50.0], pair[150.0]
-            lines.append(f"| {duty:.2f} | {float(low['duty_used']):.3f} | {float(low['m']):.3f} | {float(low['pf']):.3f} "
-                         f"| {float(low['pce_pct']):.1f}% | {float(high['m']):.3f} | {float(high['pf']):.3f} "
-                         f"| {float(high['pce_pct']):.1f}% | {float(low['vd_v']):.3f} V |")
+            lines.append(f"| {duty:.2f} | {float(low['duty_used']):.3f} | {figures(low)} | {figures(high)} "
+                         f"| {float(low['vd_v']):.3f} V |")
         lines.append("")
     lines += [
         "## Check against the transistors",

@@ -2,13 +2,14 @@
 
 `timescale 1ns / 1ps
 
+// The defaults are the block benches' figures at tt, as the model bench reads them.
 module rectifier_model #(
     parameter real LINK_HZ = 500e3,
     parameter real LAG_NS = 16.6,
     parameter real L_H = 4.7e-6,
     parameter real CL_F = 1e-6,
-    parameter real R_BRIDGE_OHM = 0.99,
-    parameter real R_BRIDGE_LOSS_OHM = 0.45,
+    parameter real R_BRIDGE_OHM = 0.994,
+    parameter real R_BRIDGE_LOSS_OHM = 0.427,
     parameter real R_MN_OHM = 0.374,
     parameter real R_MP_OHM = 0.341,
     parameter real SWITCH_VGS_V = 1.62,
@@ -17,10 +18,9 @@ module rectifier_model #(
     parameter real VDD_V = 1.8,
     parameter real R_DCR_OHM = 0.1,
     parameter real R_BOND_OHM = 0.03,
-    parameter real DEAD_NS = 7.4,
-    parameter real OVERSHOOT_V_NS = 6.0,
+    parameter real OVERSHOOT_V_NS = 8.89,
     parameter real DELAY_NS = 19.0,
-    parameter real RAMP_V_PER_US = 0.8,
+    parameter real RAMP_V_PER_US = 0.801,
     parameter real VREF_V = 0.8,
     parameter real RESET_FRACTION = 0.7
 ) (
@@ -46,7 +46,7 @@ module rectifier_model #(
     real link_hz, lag_ns, l_h, cl_f;
     real r_bridge_ohm, r_bridge_loss_ohm, r_mn_ohm, r_mp_ohm, r_dcr_ohm, r_bond_ohm;
     real switch_vgs_v, vth_mn_v, vth_mp_v, vdd_v;
-    real dead_ns, overshoot_v_ns, delay_ns, ramp_v_per_us, vref_v, reset_fraction;
+    real overshoot_v_ns, delay_ns, ramp_v_per_us, vref_v, reset_fraction;
 
     // Operating point of the present inputs
     real duty_used;
@@ -83,7 +83,6 @@ module rectifier_model #(
         vdd_v = VDD_V;
         r_dcr_ohm = R_DCR_OHM;
         r_bond_ohm = R_BOND_OHM;
-        dead_ns = DEAD_NS;
         overshoot_v_ns = OVERSHOOT_V_NS;
         delay_ns = DELAY_NS;
         ramp_v_per_us = RAMP_V_PER_US;
@@ -103,7 +102,6 @@ module rectifier_model #(
         void'($value$plusargs("vdd_v=%f", vdd_v));
         void'($value$plusargs("r_dcr_ohm=%f", r_dcr_ohm));
         void'($value$plusargs("r_bond_ohm=%f", r_bond_ohm));
-        void'($value$plusargs("dead_ns=%f", dead_ns));
         void'($value$plusargs("overshoot_v_ns=%f", overshoot_v_ns));
         void'($value$plusargs("delay_ns=%f", delay_ns));
         void'($value$plusargs("ramp_v_per_us=%f", ramp_v_per_us));
@@ -160,6 +158,9 @@ module rectifier_model #(
         duty_used = d;
         vd_v = pwm_en ? ramp_v_per_us * (d * half_ns - delay_ns) * 1e-3 : 0.0;
 
+        // Take VPEAK as given
+        // The link is a Thevenin source, so VPEAK follows the load. The model takes the
+        // measured VPEAK of the compared run instead of deriving it from the transmitter.
         vpk = vpeak;
         load = rl;
         if (!link_on || !(vpk > 0.0) || !(load > 0.0)) begin
@@ -174,9 +175,8 @@ module rectifier_model #(
         theta_d = PI * d;
         rise_a = vpk / omega_l;
         ratio = (2.0 / PI) / (1.0 - d);
-        dead_v = pwm_en ? overshoot_v_ns * 1e-9 * 2.0 * link_hz : 0.0;
-
         fall_a = ratio * vpk / omega_l;
+        dead_v = pwm_en ? overshoot_v_ns * 1e-9 * 2.0 * link_hz : 0.0;
 
         for (pass = 0; pass < 8; pass++) begin
             // Crossing current that balances the load's charge

@@ -337,3 +337,47 @@ minutes, so the keys had no margin over the CPU time of eight runs sharing eight
 minutes keys are 15 for d40_rl50 and d32_rl50 and 20 for d60_rl150, and the point bound of
 benches/board/transient.spice stays the bound that ends a stalled run. The runs still take
 about 8 minutes each under that load, above the plan's 5 CPU-minutes a run.
+
+## Model
+
+The model (model/rectifier.sv) is compared with the transistors by the command bench `model`
+(model/agreement.py), which runs the block benches bridge, switches, deadtime, ramp and syncblock
+and then the whole circuit at D = 0.40, RL = 50 ohm (benches/model/d40_rl50.sp, 90 us) at one
+corner, and runs the model at that run's measured D, VPEAK and RL. The figures below come from
+`signoff sim signoff/retimedrectifier.toml model --corner CORNER`, with the schematic blocks and
+the core extracted.
+
+| Corner | D | VPEAK | VOUT, transistors | VOUT, model | vout_error_pct |
+|---|---|---|---|---|---|
+| tt | 0.39995 | 2.4897 V | 2.5151 V | 2.4762 V | 1.54 |
+| ss_cold | 0.39999 | 2.0002 V | 2.0133 V | 1.9589 V | 2.70 |
+| ff_hot | 0.40000 | 2.9985 V | 3.0340 V | 2.9994 V | 1.14 |
+
+**Switch resistance at the bench's gate drive.** The switches bench gives MN and MP at 1.62 V of
+gate drive, but in the circuit MN's driver runs from vdrv and MP's from max(vout, vdd), about
+2.5 V at tt, so MP conducts at about half the bench's resistance. With the bench's values the
+model read VOUT 2.4% low at tt. Fix: the model scales each switch's resistance by its overdrive,
+with the thresholds that the deadtime bench prints, which brought the error to 1.7% with the same
+bridge figure.
+
+**Forced crossing current in the bridge bench.** The first sink shaped like the boost's current
+started each half cycle at the lossless crossing current (3 mA at tt) and read the bridge's mean
+drop over mean current at 1.04 ohm. Near each crossing that sink forces current through the
+bridge while abs(V2) is below the channels' threshold, and the drop there is about 0.3 V. In the
+circuit MP's reverse-current comparator leaves the current near zero at the crossing. Fix: the
+sink restarts from zero, which reads 0.99 ohm at tt, 1.21 ohm at ss_cold and 0.93 ohm at ff_hot.
+
+**Bridge bench reads more drop than the circuit.** A d40_rl50 run at tt with vrect, lx and the
+inductor current saved gave a mean bridge drop over mean inductor current of 0.68 ohm over the
+final 20 us, against 0.99 ohm from the bridge bench. In the first 50 ns after each crossing the
+inductor current is about -10 mA (MP's reverse-current comparator turns off late), which holds
+vrect 0.2 to 0.3 V above abs(V2) and gives back part of the drop. No sink in the bridge bench
+reproduces it, so the model reads VOUT 1 to 3% low at every corner, most at ss_cold. Open: a
+reverse-current comparator that meets its 20 ns target should shrink the difference.
+
+**Overshoot area from a held vout.** The deadtime bench holds vout and runs the inductor at 84
+to 150 mA, higher than the whole circuit's current at MN's turn-off (about 117 mA at tt and 94 mA
+at ss_cold), and its lx overshoot area above vout (8.9 V ns at tt, 12.4 V ns at ss_cold) enters
+the model as a mean lx excess of 8.9 and 12.4 mV. In the same d40_rl50 run at tt, lx's mean
+excess over vout while MN is off, from MP's resistance, the bond wires and the overshoot together,
+is 14.5 mV against the model's 19.3 mV, which leaves about 4 mV for the overshoot. Open.
