@@ -81,7 +81,8 @@ stress: setup layout
 	  status=$$?; cat build/stress/report.txt; exit $$status
 
 # Model curves from the block benches at each corner, and the model's check against the transistors
-# Both write doc/model-results.md. The check runs four whole-circuit points at tt, two at a time.
+# Both write doc/model-results.md. The check runs four whole-circuit points at tt, JOBS at once
+# (2 by default).
 .PHONY: model-curves model-check
 model-curves: setup layout
 	python3 model/curves.py curves
