@@ -32,13 +32,13 @@ def main():
     source = WHOLE_CIRCUIT.read_text()
     text = blocks.simulate("d40_rl50", blocks.deck(source, given["header"], given["netlist"]), folder, minutes=25)
     point = blocks.transistor_point(text)
-    print(f"model: transistors at duty {point['duty']:.5f}, VPEAK {point['vpeak']:.4f} V, "
+    print(f"model: transistors at duty {point['duty']:.5f}, VPEAK {point['vpeak']:.4f} V, RL {point['rl_ohm']:.2f} ohm, "
           f"VOUT {point['vout_v']:.4f} V, drift {point['drift_pct']:.4f}%", flush=True)
 
     # Run the model at the measured operating point
     vdd = blocks.number(given["vdd"], "SIGNOFF_VDD")
     parameters = blocks.parameters(found, deadtime_text, point["vpeak"], point["duty"], vdd)
-    operating = {"duty": point["duty"], "vpeak": point["vpeak"], "rl": 50.0}
+    operating = {"duty": point["duty"], "vpeak": point["vpeak"], "rl": point["rl_ohm"]}
     model = blocks.run_model(parameters, operating, folder)
     error = blocks.vout_error_pct(model["model_vout_v"], point["vout_v"])
 
@@ -50,6 +50,7 @@ def main():
     print(f"deadtime_mn_off_to_mp_on_ns = {dead['dead_ns']:.6g}")
     print(f"transistor_duty = {point['duty']:.6g}")
     print(f"transistor_vpeak_v = {point['vpeak']:.6g}")
+    print(f"transistor_rl_ohm = {point['rl_ohm']:.6g}")
     print(f"transistor_vout_v = {point['vout_v']:.6g}")
     for name in ("model_vout_v", "model_m", "model_pf", "model_pce_pct", "model_path_ohm", "model_charge_split"):
         print(f"{name} = {model[name]:.6g}")

@@ -25,7 +25,7 @@ BLOCK_FIGURES = {
 BOARD = {"l_h": 4.7e-6, "cl_f": 1e-6, "r_dcr_ohm": 0.1, "r_bond_ohm": 0.03}
 
 # Whole-circuit figures of the compared run
-TRANSISTOR_FIGURES = ["duty", "vpeak", "vout_v", "m", "drift_pct"]
+TRANSISTOR_FIGURES = ["duty", "vpeak", "vout_v", "m", "drift_pct", "pout_mw"]
 
 # Model figures that the operating-point bench prints
 MODEL_FIGURES = ["model_vout_v", "model_m", "model_pf", "model_pce_pct", "model_duty",
@@ -133,17 +133,18 @@ def parameters(blocks, deadtime_text, vpeak, duty, vdd):
 
 
 def transistor_point(text):
-    """D, VPEAK and VOUT of a settled whole-circuit run; a run that printed no m is refused."""
+    """D, VPEAK, RL and VOUT of a settled whole-circuit run; a run that printed no m is refused."""
     if failures(text):
         raise ModelError(f"the whole-circuit run failed: {failures(text)[0]}")
     if not re.search(r"(?m)^\s*m\s*=", text):
         notes = re.findall(r"(?m)^note: (.*)$", text)
         raise ModelError("the whole-circuit run printed no m" + (f" ({notes[-1]})" if notes else ""))
     point = figures(text, TRANSISTOR_FIGURES, "the whole-circuit run")
-    if point["vout_v"] <= 0 or point["vpeak"] <= 0 or not 0 < point["duty"] < 1:
+    if point["vout_v"] <= 0 or point["vpeak"] <= 0 or point["pout_mw"] <= 0 or not 0 < point["duty"] < 1:
         raise ModelError(f"the whole-circuit run's operating point is out of range: {point}")
     if abs(point["m"] - point["vout_v"] / point["vpeak"]) > 1e-3 * point["m"]:
         raise ModelError("the whole-circuit run's m is not its vout over its vpeak")
+    point["rl_ohm"] = point["vout_v"] ** 2 / (point["pout_mw"] * 1e-3)
     return point
 
 

@@ -50,11 +50,13 @@ point = blocks.transistor_point(case("model_d40_settled.log"))
 report("transistor_duty", close(point["duty"], 0.399964, 1e-9))
 report("transistor_vpeak", close(point["vpeak"], 2.48982, 1e-9))
 report("transistor_vout", close(point["vout_v"], 2.51482, 1e-9))
+report("transistor_rl", close(point["rl_ohm"], 49.998, 0.01))
 report("transistor_unsettled", refused(lambda: blocks.transistor_point(case("model_d40_unsettled.log"))))
 report("transistor_garbled", refused(lambda: blocks.transistor_point(case("model_d40_garbled.log"))))
 report("transistor_m_doubled", refused(lambda: blocks.transistor_point(case("model_d40_m_doubled.log"))))
 report("transistor_error_line", refused(lambda: blocks.transistor_point(case("model_d40_stopped.log"))))
 report("transistor_empty", refused(lambda: blocks.transistor_point("")))
+report("transistor_no_power", refused(lambda: blocks.transistor_point(case("model_d40_no_power.log"))))
 
 # Check runs, which may miss their VPEAK but must be settled
 point = blocks.check_point(case("model_check_vpeak_off.log"), 0.60)
