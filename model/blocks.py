@@ -155,7 +155,9 @@ def check_point(text, duty_target):
     if found := failures(text):
         raise ModelError(f"the whole-circuit run failed: {found[0]}")
     if re.search(r"(?m)^note: the (run stopped short|section before|simulation made no progress)", text):
-        raise ModelError("the whole-circuit run stopped short of its end")
+        stop = re.search(r"(?m)^note: the section before .* the run stops at (\S+) s", text)
+        raise ModelError("the whole-circuit run stopped short of its end"
+                         + (f", at {number(stop.group(1), 'the stop time') * 1e6:.1f} us" if stop else ""))
     point = figures(text, ["duty", "vpeak", "vout_v", "drift_pct", "drift_limit_pct"], "the whole-circuit run")
     if abs(point["duty"] - duty_target) > 0.005:
         raise ModelError(f"the duty {point['duty']:.4f} is off its target {duty_target}")

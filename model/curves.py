@@ -168,7 +168,7 @@ def render():
                   "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for row in checks:
             def show(name, unit=""):
-                return f"{float(row[name]):.3g}{unit}" if row[name] else ""
+                return f"{float(row[name]):.4g}{unit}" if row[name] else ""
             vpeak = show("vpeak_v", " V") + ("" if row["vpeak_on_target"] in ("", "True") else " (off 2.5 V)")
             lines.append(f"| {row['bench']} | {show('duty')} | {float(row['rl_ohm']):.0f} ohm | {vpeak} | {show('vout_v', ' V')} "
                          f"| {show('model_vout_v', ' V')} | {show('vout_error_pct', '%')} | {show('pf')} | {show('model_pf')} "

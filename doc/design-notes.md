@@ -381,3 +381,11 @@ at ss_cold), and its lx overshoot area above vout (8.9 V ns at tt, 12.4 V ns at 
 the model as a mean lx excess of 8.9 and 12.4 mV. In the same d40_rl50 run at tt, lx's mean
 excess over vout while MN is off, from MP's resistance, the bond wires and the overshoot together,
 is 14.5 mV against the model's 19.3 mV, which leaves about 4 mV for the overshoot. Open.
+
+**M(D) in discontinuous conduction.** At RL = 150 ohm the inductor current reaches zero before
+each crossing and MP's reverse-current comparator holds it there, so the stage leaves the
+continuous conduction that M(D) describes and M rises above it. The d60_rl150 body at tt (make
+model-check, not settled, vout drifting by 2.1% between the last two windows) reads VOUT 4.14 V
+at VPEAK 2.18 V, M = 1.89, where the model gives 1.51 at the same D and VPEAK. Open: the model
+has no discontinuous branch, and doc/model-results.md marks the points where its waveform leaves
+continuous conduction.

@@ -87,4 +87,9 @@ reached its end with its duty within 0.005 of its target and vout settled by the
 measures' rule. A run whose VPEAK missed 2.5 V by more than 1% printed no figure of its own, but
 it is still compared at its measured VPEAK and marked so. Any other run is a miss.
 
-`make model-check` has not been run.
+| Bench | D | RL | VPEAK | VOUT, transistors | VOUT, model | Error | PF, transistors | PF, model | PCE, transistors | PCE, model | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| check_d32_rl50 | 0.3199 | 50 ohm | 2.497 V | 2.244 V | 2.216 V | 1.258% | 0.9667 | 0.9811 | 94.69% | 96.4% | within 3% |
+| check_d32_rl150 |  | 150 ohm |  |  |  |  |  |  |  |  | miss: the whole-circuit run stopped short of its end, at 29.9 us |
+| check_d60_rl50 |  | 50 ohm |  |  |  |  |  |  |  |  | miss: the whole-circuit run stopped short of its end, at 7.8 us |
+| check_d60_rl150 |  | 150 ohm |  |  |  |  |  |  |  |  | miss: vout drifted by 2.106% against 0.143% |
