@@ -343,14 +343,15 @@ about 8 minutes each under that load, above the plan's 5 CPU-minutes a run.
 The model (model/rectifier.sv) is compared with the transistors by the command bench `model`
 (model/agreement.py), which runs the block benches bridge, switches, deadtime, ramp and syncblock
 and then the whole circuit at D = 0.40, RL = 50 ohm (benches/model/d40_rl50.sp, 90 us) at one
-corner, and runs the model at that run's measured D, VPEAK and RL. The figures below come from
+corner, and runs the model at that run's measured D, VPEAK and RL (RL from vout and the output
+power, 49.96 to 50.03 ohm). The figures below come from
 `signoff sim signoff/retimedrectifier.toml model --corner CORNER`, with the schematic blocks and
 the core extracted.
 
 | Corner | D | VPEAK | VOUT, transistors | VOUT, model | vout_error_pct |
 |---|---|---|---|---|---|
 | tt | 0.39995 | 2.4897 V | 2.5151 V | 2.4762 V | 1.54 |
-| ss_cold | 0.39999 | 2.0002 V | 2.0133 V | 1.9589 V | 2.70 |
+| ss_cold | 0.39999 | 2.0002 V | 2.0133 V | 1.9588 V | 2.71 |
 | ff_hot | 0.40000 | 2.9985 V | 3.0340 V | 2.9994 V | 1.14 |
 
 **Switch resistance at the bench's gate drive.** The switches bench gives MN and MP at 1.62 V of
@@ -367,17 +368,18 @@ bridge while abs(V2) is below the channels' threshold, and the drop there is abo
 circuit MP's reverse-current comparator leaves the current near zero at the crossing. Fix: the
 sink restarts from zero, which reads 0.99 ohm at tt, 1.21 ohm at ss_cold and 0.93 ohm at ff_hot.
 
-**Bridge bench reads more drop than the circuit.** A d40_rl50 run at tt with vrect, lx and the
-inductor current saved gave a mean bridge drop over mean inductor current of 0.68 ohm over the
-final 20 us, against 0.99 ohm from the bridge bench. In the first 50 ns after each crossing the
-inductor current is about -10 mA (MP's reverse-current comparator turns off late), which holds
+**Bridge bench reads more drop than the circuit.** The d40_rl50 deck run at tt by ngspice alone
+(100 us, with vrect, lx and the inductor current saved) gave a mean bridge drop over mean inductor
+current of 0.68 ohm over the final 20 us, against 0.99 ohm from the bridge bench. In the first
+50 ns after each crossing the inductor current is about -10 mA, as MP's reverse-current comparator
+turns off 26 to 42 ns after the zero (reverse bench), and that reverse current holds
 vrect 0.2 to 0.3 V above abs(V2) and gives back part of the drop. No sink in the bridge bench
 reproduces it, so the model reads VOUT 1 to 3% low at every corner, most at ss_cold. Open: a
 reverse-current comparator that meets its 20 ns target should shrink the difference.
 
 **Overshoot area from a held vout.** The deadtime bench holds vout and runs the inductor at 84
-to 150 mA, higher than the whole circuit's current at MN's turn-off (about 117 mA at tt and 94 mA
-at ss_cold), and its lx overshoot area above vout (8.9 V ns at tt, 12.4 V ns at ss_cold) enters
+to 150 mA, more than the model's waveform carries at MN's turn-off (117 mA at tt and 94 mA at
+ss_cold), and its lx overshoot area above vout (8.9 V ns at tt, 12.4 V ns at ss_cold) enters
 the model as a mean lx excess of 8.9 and 12.4 mV. In the same d40_rl50 run at tt, lx's mean
 excess over vout while MN is off, from MP's resistance, the bond wires and the overshoot together,
 is 14.5 mV against the model's 19.3 mV, which leaves about 4 mV for the overshoot. Open.
