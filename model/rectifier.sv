@@ -150,6 +150,11 @@ module rectifier_model #(
         real p_out, p_loss, i_turn_off;
         integer pass, k;
 
+        // Wait for the parameters
+        // An input that changes at time zero can start this before the initial block has run.
+        if (!(link_hz > 0.0)) return;
+        half_ns = 0.5e9 / link_hz;
+
         duty_min = delay_ns / half_ns;
         duty_max = (reset_fraction * vref_v / ramp_v_per_us * 1e3 + delay_ns) / half_ns;
         d = pwm_en ? duty : 0.0;
