@@ -350,7 +350,7 @@ the core extracted.
 
 | Corner | D | VPEAK | VOUT, transistors | VOUT, model | vout_error_pct |
 |---|---|---|---|---|---|
-| tt | 0.39995 | 2.4897 V | 2.5151 V | 2.4762 V | 1.54 |
+| tt | 0.39995 | 2.4897 V | 2.5151 V | 2.4763 V | 1.54 |
 | ss_cold | 0.39999 | 2.0002 V | 2.0133 V | 1.9588 V | 2.71 |
 | ff_hot | 0.40000 | 2.9985 V | 3.0340 V | 2.9994 V | 1.14 |
 
