@@ -104,3 +104,13 @@ plots: setup layout
 	signoff sim benches/plots/plots.toml crossing --corner tt -j 1 --out build/plots
 	python3 scripts/plot_waves.py build/plots/spec/crossing/tt/crossing.txt doc/crossing-waves.png \
 	  --title "D = 0.40, RL = 50 ohm, tt, core extracted (make plots, bench crossing)"
+
+# Model curves from the block benches at each corner, and the model's check against the transistors
+# Both write doc/model-results.md. The check runs four whole-circuit points at tt, JOBS at once
+# (2 by default).
+.PHONY: model-curves model-check
+model-curves: setup layout
+	python3 model/curves.py curves
+
+model-check: setup layout
+	python3 model/curves.py check
