@@ -44,6 +44,13 @@ EXPECTED = {
     "lag_missing_edge": {"lag_deg": None, "lag_p_deg": None},
     "lag_duty_off": {"duty": (0.410, 0.001), "lag_deg": None, "lag_p_deg": None, "lag_n_deg": None},
     "lag_vpeak_off": {"vpeak": (2.53, 0.001), "lag_deg": None, "lag_p_deg": None, "lag_n_deg": None},
+    "ovp_known": {
+        "trip_v": (4.8, 0.003), "release_v": (4.6, 0.003), "hysteresis_v": (0.2, 0.005),
+        "enable_follows": (1, 0), "iq_ua": (3.0, 0.01), "ivout_ua": (2.0, 0.01),
+    },
+    "ovp_wrong_ramp": {"trip_v": None, "release_v": None, "hysteresis_v": None},
+    "ovp_no_trip": {"trip_v": None, "release_v": None, "hysteresis_v": None},
+    "ovp_enable_early": {"enable_follows": (0, 0), "trip_v": (4.8, 0.003)},
 }
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
