@@ -79,3 +79,19 @@ stress: setup layout
 	-signoff sim benches/stress/stress.toml stress_d40_rl50 stress_d60_rl150 --corner tt,ss_cold,ff_hot -j 3 --out build/stress
 	python3 scripts/stress.py report --build build/stress --markdown doc/stress-results.md > build/stress/report.txt; \
 	  status=$$?; cat build/stress/report.txt; exit $$status
+
+# Run the start-up, reset and link-loss events and record their figures
+# Each run is one signoff process on one core, at most JOBS at once. A run that stops early still
+# leaves its waveforms, so the report reads whatever signoff returns.
+.PHONY: events
+events: EVENTS_CONFIG := benches/stress/events.toml
+events: EVENT_RUNS := startup:tt startup:ss_cold startup:ff_hot reset_d40:tt reset_full:tt link_loss:ff_hot
+events: JOBS ?= 2
+events: setup layout
+	@mkdir -p build/events
+	@for run in $(EVENT_RUNS); do echo $$run | tr ':' ' '; done | xargs -P $(JOBS) -L 1 sh -c '\
+	  echo "events: $$0 at $$1 started"; \
+	  signoff sim $(EVENTS_CONFIG) $$0 --corner $$1 -j 1 --out build/events/$$0_$$1 > build/events/$$0_$$1.txt 2>&1; \
+	  echo "events: $$0 at $$1 finished, exit $$?"'
+	python3 scripts/protect.py --build build/events --markdown doc/protection-results.md > build/events/report.txt; \
+	  status=$$?; cat build/events/report.txt; exit $$status

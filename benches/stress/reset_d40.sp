@@ -1,0 +1,32 @@
+Reset of the whole rectifier from PWM at D = 0.40, RL = 50 ohm
+
+.include spice/bias.spice
+.include spice/bridge.spice
+.include spice/switches.spice
+.include spice/core.spice
+.include spice/ramp.spice
+.include spice/deadtime.spice
+.include spice/level_shifter.spice
+.include spice/supply_select.spice
+.include spice/gate_driver.spice
+.include spice/reverse_comparator.spice
+
+* Clear pwm_en at 50 us, 20 us into the free run
+.param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio={vpeak > 2.75 ? 1.572 : 1.582} hold_ramp=6u
+.param enable_time=2u disable_time=50u link_off=1 vd_start={0.8*dduty-0.02} sequencer_timeout=1
+.include benches/stress/events.spice
+
+.include benches/stress/events_saves.spice
+
+* Run length and the time points allowed for each 2 us section
+.control
+let run_stop = 80u
+let section_points = 10000
+.endc
+.include benches/board/transient.spice
+
+* Keep the waveforms for scripts/protect.py
+.control
+write events.raw
+.endc
+.end
