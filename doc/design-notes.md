@@ -337,3 +337,84 @@ minutes, so the keys had no margin over the CPU time of eight runs sharing eight
 minutes keys are 15 for d40_rl50 and d32_rl50 and 20 for d60_rl150, and the point bound of
 benches/board/transient.spice stays the bound that ends a stalled run. The runs still take
 about 8 minutes each under that load, above the plan's 5 CPU-minutes a run.
+
+## Protections
+
+The runs named here are the event runs of `make events` (doc/protection-results.md), with the
+drawn core from its extraction and the other blocks from their schematics, and the ovp block
+bench.
+
+**Passive mode leaves CL uncharged.** The reverse-current comparator takes its bias from vout,
+so below about 1.2 V of vout forward never rises and MP stays off. MP's well follows lx, so
+nothing else conducts from lx to vout either. In the analog start-up from vout = 0, vout reached
+only 0.28 V after 64 us of passive mode at tt. PWM then started with lx flying 0.77 V above
+the well and 41 mA peaks of substrate current, and the run stopped at 67.9 us after four MN
+pulses of 386 to 398 ns. At ss_cold vout reached 0.01 V, and the eight MN pulses before the
+stop at 71.8 us were 455 to 474 ns long, 14 to 19% above D TL at the vd for which the ramp
+bench reads D TL within 25 ns, against the 10% that the drive chain is allowed at low vout. A fix that held the comparator's allow high while the supply selector picks vdd
+let vout rise from 0 to 2.1 V in 60 us of passive mode at tt, but it was withdrawn. After a link
+loss at ff_hot, vout fell below vdd (1.98 V) within 25 us, MP was then held on with no link,
+and CL pumped the resonator through MP and the bridge: IL reached -218 mA and V2 4.48 V. Passive
+mode needs a forward detector that works from vout = 0 and never turns MP on in reverse. Open.
+
+**Runs stall at a V2 crossing with current in L.** Every run that stopped early stopped at a V2
+crossing with 8 to 60 mA still in L, where PWM at D = 0.40 and near its settled vout leaves
+under 1.1 mA (sync bench). The freewheel device then holds vrect at -0.25 to -0.49 V, the
+bridge's well-to-substrate junctions and PNPs start to conduct, and the time step falls to about
+1e-17 s. The stop of the reset run at tt (see below) had only 8 to 18 mA in L. The start-up from
+vout = 0 stopped this way in its first PWM microseconds, at 67.9 us at tt (IL 52 to 60 mA, vrect
+down to -0.40 V) and at 71.8 us at ss_cold (IL 37 to 43 mA, vrect down to -0.38 V). With the
+withdrawn fix above, passive mode ran as a choke-input rectifier with IL at 20 to 50 mA at every
+crossing, and the start-up stopped at 61.9 us at tt (58.9 us with Gear integration) and at 6.9
+us at ss_cold. The reset run at full output stops at 7.8 us in the same state, with MP turning
+off slowly near zero current, which resembles the stress run's stop at D = 0.60, ss_cold. Open.
+
+**Substrate current at the bench start.** The reset run at tt starts as the row benches do,
+with pwm_en at 2 us while the transmitter ramps up and vout is still on its hold ramp. In its
+first microseconds lx rose 0.68 V above MP's well (2.5 us), MP's PNP carried up to 39 mA and
+the bridge's PNP on ac_p up to 127 mA into the substrate (3.7 us), with a mean of 5.2 mA over
+the microsecond from 3 us. The row benches measure only their final 20 us and do not see it.
+Open.
+
+**vout above its rating at full output.** The stress run at D = 0.60, VPEAK = 3.0 V read vout up
+to 5.23 V at ff_hot, above the 5.0 V pin rating and close to MP's 5.5 V gate rating. An
+over-voltage comparator is built for it (spice/ovp.spice). It divides vout by 12 on 24 equal
+res_high_po segments and compares it with half of vref. Above 4.8 V it pulls the ramp's enable
+low, which resets the PWM latch and blanks MN, and MP then works as a diode as in passive mode.
+Shorting one segment while tripped gives about 0.2 V of hysteresis. Its block bench
+(`signoff sim benches/stress/events.toml ovp --corner CORNER`, schematic) reads:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trip, vout rising at 30 mV/us | 4.816 V | 4.813 V | 4.825 V |
+| Release, vout falling at 30 mV/us | 4.601 V | 4.592 V | 4.615 V |
+| Current from vdd | 2.97 uA | 1.70 uA | 3.45 uA |
+| Current from vout at 4.4 V | 2.10 uA | 1.92 uA | 2.33 uA |
+
+The block is not in the top level yet. With it wired between pwm_en and the ramp, d40_rl50 gave
+the same figures as before at every corner except iq_ua, which rose by about 3 uA (84.7 uA at
+tt, 71.4 uA at ss_cold, 107.5 uA at ff_hot). sync read 1.49, 1.80 and 2.14 deg and d32_rl50 at
+ff_hot a PCE of 94.5%, but d32_rl50 at tt made no progress after 68.8 us and printed no figure,
+so the wiring was taken out. d32_rl50 at ss_cold was not rerun.
+The stress runs were not repeated with the block, so its action at D = 0.60, VPEAK = 3.0 V is
+not simulated either. Open.
+
+**Switching goes on after a link loss.** In the link-loss run at ff_hot, V2 fell from 3.0 V to
+1.0 V within 2 us of the transmitter's stop and to 0.07 V 28 us later, but the synchronizers
+fired on every crossing, MN kept pulsing at its duty from vd, and the sequencer's 80-clock
+time-out never came. After each MN pulse MP turns on with lx at vout and almost no forward
+current, so IL reverses at once and reaches -7 to -21 mA before the reverse-current comparator
+turns MP off. lx then falls to -0.49 to -0.56 V through MN's body diode, against -0.3 V. A
+missing-edge timer reset by each edge would not act here. Open.
+
+**Reset from PWM.** In the reset run at tt, pwm_en fell at 50 us with vout at 2.52 V. V2 rose
+from 2.55 V to 4.47 V within 1.3 us (ac_p at 4.46 V) and then held near 3.4 V while vout fell
+through RL, so V2 did not run away. IL reversed by at most 15.9 mA before the comparator turned
+MP off. The run stopped at 69.9 us at a V2 crossing (IL 8 to 18 mA, vrect down to -0.34 V), and
+the same deck with the ovp block wired in ran to its end at 80 us with the same figures. The
+reset at full output has no result, because its run stops at 7.8 us, before its reset at 24 us.
+
+**Clamp and missing-edge timer not built.** No finished run put ac_p or ac_n above 4.5 V (the
+largest is 4.46 V, reset at tt), but the reset at full output and the start-up at ff_hot, where
+V2 can rise furthest, have no result, so the clamp stays open. The missing-edge timer would not
+act in the link-loss run, because the synchronizer edges never stop there.
