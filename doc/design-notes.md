@@ -347,15 +347,16 @@ bench.
 **Passive mode leaves CL uncharged.** The reverse-current comparator takes its bias from vout,
 so below about 1.2 V of vout forward never rises and MP stays off. MP's well follows lx, so
 nothing else conducts from lx to vout either. In the analog start-up from vout = 0, vout reached
-only 0.28 V after 64 us of passive mode at tt. PWM then started with lx flying 0.77 V above
-the well and 41 mA peaks of substrate current, and the run stopped at 67.9 us after four MN
-pulses of 386 to 398 ns. At ss_cold vout reached 0.01 V, and the eight MN pulses before the
-stop at 71.8 us were 455 to 474 ns long, 14 to 19% above D TL at the vd for which the ramp
-bench reads D TL within 25 ns, against the 10% that the drive chain is allowed at low vout. A fix that held the comparator's allow high while the supply selector picks vdd
-let vout rise from 0 to 2.1 V in 60 us of passive mode at tt, but it was withdrawn. After a link
-loss at ff_hot, vout fell below vdd (1.98 V) within 25 us, MP was then held on with no link,
-and CL pumped the resonator through MP and the bridge: IL reached -218 mA and V2 4.48 V. Passive
-mode needs a forward detector that works from vout = 0 and never turns MP on in reverse. Open.
+only 0.28 V after 64 us of passive mode at tt. PWM then started with lx flying 0.77 V above the
+well and 41 mA peaks of substrate current, and the run stopped at 67.9 us after four MN pulses
+of 386 to 398 ns. At ss_cold vout reached 0.01 V, and the eight MN pulses before the stop at
+71.8 us were 455 to 474 ns long, 14 to 19% above D TL at the vd for which the ramp bench reads D
+TL within 25 ns, against the 10% that the drive chain is allowed at low vout. A fix that held
+the comparator's allow high while the supply selector picks vdd let vout rise from 0 to 2.1 V in
+60 us of passive mode at tt, but it was withdrawn. After a link loss at ff_hot, vout fell below
+vdd (1.98 V) within 25 us, MP was then held on with no link, and CL pumped the resonator through
+MP and the bridge: IL reached -218 mA and V2 4.48 V. Passive mode needs a forward detector that
+works from vout = 0 and never turns MP on in reverse. Open.
 
 **Runs stall at a V2 crossing with current in L.** Every run that stopped early stopped at a V2
 crossing with 8 to 60 mA still in L, where PWM at D = 0.40 and near its settled vout leaves
