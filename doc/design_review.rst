@@ -4,8 +4,9 @@ Design review
 The plan was reviewed by reading and hand calculation against the specification, the locked
 limits and the PDK's device models, before any circuit was simulated. Each finding below is a
 failing case that was worked through step by step. A second set of cases (rows 12 and 13) came
-from a later reading of the plan, and rows 14 to 19 from a review of the first whole-circuit cut,
-run at every corner. The status column says what the runs show now; every figure there names
+from a later reading of the plan, rows 14 to 19 from a review of the first whole-circuit cut,
+run at every corner, and rows 20 to 24 from a reading of the plan for the model, the sequencer
+and the start-up, by hand calculation. The status column says what the runs show now; every figure there names
 the bench and corner that made it.
 
 .. list-table::
@@ -92,15 +93,20 @@ the bench and corner that made it.
      - An output over-voltage comparator blanks MN above 4.8 V, and vd is specified from 0 to
        0.48 V.
      - stress run
-     - The stress run is built; the ovp comparator is not (pending). vout reached 4.95 V at
-       D = 0.60, ff_hot before that run stopped.
+     - The ovp comparator (spice/ovp.spice) is built and its bench (benches/ovp.sp) trips at
+       4.816, 4.813 and 4.825 V and releases at 4.601, 4.592 and 4.615 V at tt, ss_cold and
+       ff_hot. It is not in the top level: wired in, d32_rl50 at tt stalled at 68.8 us. The
+       stress run at D = 0.60, VPEAK = 3.0 V reads vout up to 5.23 V at ff_hot (pending).
    * - 9
      - Passive mode and a reset at full output drive V2 to 4.4 to 5.1 V.
      - major
      - A shunt clamp on each AC terminal above about 4.5 V, and the synchronizer input through
        a g5v0d10v5 series NMOS with its gate at vdd.
      - reset and start-up runs at ff_hot
-     - Series device built. Clamp not built (pending).
+     - Series device built. The reset from D = 0.40 at tt (make events) reads 4.47 V at most on
+       V2. The runs where V2 can go highest, the reset at full output and the start-up at
+       ff_hot, stop at V2 crossings before they show it, so the clamp is neither built nor ruled
+       out (pending).
    * - 10
      - After a link loss MP stayed on, vout fed back through L and the bridge, and lx went to
        -0.7 V when MP opened.
@@ -109,8 +115,11 @@ the bench and corner that made it.
        reverse-current comparator turns MP off at zero current.
      - link-loss run at ff_hot; reverse bench
      - MP's reverse-current comparator is built (reverse bench): it turns MP off 26 to 42 ns
-       after IL crosses zero, against 20 ns (pending). The timer and the link-loss run are not
-       built (pending).
+       after IL crosses zero, against 20 ns (pending). The link-loss run at ff_hot (make events)
+       shows that the synchronizers keep firing on V2 down to 0.07 V, 29.5 us after the loss,
+       so a timer reset by each edge would not act and pwm_en never falls. After each MN pulse
+       MP turns on into reverse current (IL to -20.9 mA) and lx falls to -0.556 V against
+       -0.3 V (pending).
    * - 11
      - 14 mV per synchronizer gives 19.8 mV for the pair, so 30 samples of a design on budget
        fail the 20 mV sigma about 43% of the time.
@@ -198,3 +207,55 @@ the bench and corner that made it.
        both taken over the last ten PWM periods.
      - tests/cases/lag_duty_off.sp and lag_vpeak_off.sp; sync at every corner
      - Fixed.
+   * - 20
+     - A start-up bench from VOUT = 0 needs 64 us of passive mode and about 72 us of PWM to
+       reach M = 0.90 at tt (about 142 us), more than a whole-circuit run may take in CI.
+     - major
+     - The CI start-up bench starts VOUT at its passive-mode value and has its own point bound
+       and minutes key. The start from VOUT = 0 is a run outside CI. The sequencer enters the
+       circuit through d_cosim, and the logic fault is aimed at logic_bench.
+     - startup at every corner; make events (start-up from VOUT = 0)
+     - Built. The start-up bench prints passive_periods = 32 and m = 1.009 at ff_hot. At tt and
+       ss_cold it stops in passive mode at a V2 crossing before the first MN pulse (pending,
+       startup_sequence and event_runs_stall). The start from VOUT = 0 (make events) stops at
+       67.9 us at tt and 71.8 us at ss_cold.
+   * - 21
+     - With MP conducting both ways in passive mode, CL pumps the resonator whenever VOUT is
+       above the rectified mean of V2: after a reset at full output V2 heads for 6.8 V.
+     - major
+     - MP conducts only while lx is above vout, by the reverse-current comparator, in every mode.
+     - reset_d40 and reset_full (make events, doc/protection-results.md)
+     - Built. After a reset from D = 0.40 at tt V2 peaks at 4.47 V 1.3 us after the reset and
+       settles near 3.4 V, with at most -15.9 mA of IL, so V2 does not run away. The run at full
+       output stops at a V2 crossing at 7.8 us, before its reset (pending, event_runs_stall).
+       A variant that held MP on below vdd let vout charge from 0 in passive mode but drove
+       -218 mA back into the link after a link loss, and was withdrawn (design notes).
+   * - 22
+     - The 0.25% drift rule leaves up to seven times the drift unsettled at RL = 150 ohm, so a
+       d60_rl150 run started 2% high could pass m_ratio falsely.
+     - major
+     - The drift between the last two windows must be at most the smaller of 0.25% and
+       1% x (e^(T/tau) - 1), 0.14% at 150 ohm.
+     - tests/cases/measure_slow_tail.sp; d60_rl150
+     - Built. The measure test refuses the slow tail. d60_rl150 still prints no figure (pending).
+   * - 23
+     - Four errors of one sign (lx's overshoot, the bridge weighted for loss, the duty and VPEAK
+       tolerances of the compared run) use up the model's 3% at ss_cold.
+     - major
+     - The compared run's measured D, VPEAK and RL are the model's inputs. The bridge bench also
+       prints the mean drop over mean current under a boost-shaped sink, and the model carries
+       the non-overlap interval with lx's overshoot.
+     - model at every corner
+     - Met. vout_error_pct is 1.54, 2.71 and 1.14% at tt, ss_cold and ff_hot (model bench,
+       schematic blocks, core extracted). The model reads low at every corner, mostly from the
+       bridge's drop (pending, model_bridge_drop).
+   * - 24
+     - A circuit fault in a block that the model reads moves the model and the transistors
+       together, so model_agreement cannot catch it.
+     - major
+     - The planted fault tests/faults/deadtime_slow_mn_report.patch draws the MN-off delay
+       capacitor at 10 x 10 um instead of 5 x 5 um, which the deadtime bench catches.
+     - the fault entry in signoff/retimedrectifier.toml
+     - On a patched copy the deadtime bench read nonoverlap_max 23.40, 28.26 and 20.85 ns at tt,
+       ss_cold and ff_hot, against 9.18, 12.51 and 7.73 ns clean, and the model at tt moved
+       from M = 0.9946 to 0.9840.

@@ -20,6 +20,12 @@ if ! "${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null && ! python3 -c
   python3 -m pip install -q klayout
 fi
 
+# Install matplotlib for the datasheet plots where python3 lacks it
+if ! python3 -c 'import matplotlib' 2>/dev/null; then
+  echo "setup: installing the matplotlib Python module"
+  python3 -m pip install -q matplotlib
+fi
+
 # Check the sign-off command and the PDK
 if ! command -v signoff >/dev/null; then
   echo "setup: the signoff command is missing; it is part of the machine, not of this project" >&2

@@ -20,7 +20,15 @@ peak-detection bridge stays near 0.6, and no DC-DC converter has to follow.
                                                   ^         |
                                                   |   pwm_comparator (core) <-- vd
                                                pwm_en      vref, ibias
+                                                  |
+                              sequencer (rtl/sequencer.sv) <-- clk, rst_n, ps_p
 ```
+
+The start-up sequencer (rtl/sequencer.sv, [doc/sequencer.md](doc/sequencer.md)) holds the
+rectifier in passive-diode mode for 32 synchronizer periods after reset and then enables the PWM.
+A real-number SystemVerilog model (model/rectifier.sv) gives M(D), PF and efficiency from the
+block benches' figures. The user guide with pins, ranges, every row at each corner and the
+curves is the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
@@ -70,9 +78,10 @@ and a trip-difference sigma of 2.91 mV over 30 mismatch samples on the extractio
 ## Use
 
 You need the sign-off command `signoff` (installed on the machine, not part of this project),
-ngspice, Python 3 with the klayout module, and the sky130A PDK under `$PDK_ROOT`. Both commands
-below check for them, install the Debian packages that are missing, and install the klayout
-module from PyPI where no Python has it.
+ngspice, Icarus Verilog with ngspice's d_cosim library, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the klayout and matplotlib modules, and
+the sky130A PDK under `$PDK_ROOT`. Both commands below check for them, install the Debian
+packages that are missing, and install the Python modules from PyPI where they are missing.
 
 | Command | What it does |
 |---|---|
@@ -88,6 +97,11 @@ Other targets write records that CI does not run:
 | `make crossings` | Runs the block benches at the crossing corners (fast and hot at 1.62 V, slow and hot, and passives against transistors) and writes doc/crossing-results.md. |
 | `make blocks` | Runs the block benches at the three locked corners and writes doc/block-results.md. |
 | `make stress` | Runs the whole rectifier at D = 0.40 and at D = 0.60, RL = 150 ohm with VPEAK = 3.0 V at every corner and writes each MOSFET's worst terminal voltages against the PDK's ratings to doc/stress-results.md. |
+| `make events` | Runs the start-up from VOUT = 0, a reset at D = 0.40 and at full output, and a link loss at ff_hot, and writes doc/protection-results.md. |
+| `make model-curves` | Runs the block benches at each corner and writes the model's M(D), PF and PCE curves (doc/model-*.png, doc/model-results.md). |
+| `make model-check` | Runs four whole-circuit points at tt and compares each with the model in doc/model-results.md. |
+| `make plots` | Runs the whole rectifier at tt and redraws doc/crossing-waves.png. |
+| `make logic`, `make flow` | Run the sequencer's Icarus testbenches and its OpenROAD flow alone (`make cosim` builds the sequencer's co-simulation image). |
 ## Pins
 
 | Pin | Direction | Domain | Function |

@@ -285,6 +285,8 @@ missing reverse-current comparator on MP.
    off at zero current, but VPEAK read 2.19 V against 2.5 V and vout still drifted by 2.2%
    between the last two windows (M about 1.9, the boost now in discontinuous conduction), so no
    figure was printed. A start of mstart = 1.65 and a ratio of 1.37 stalled at 7.8 us.
+5. A transmitter ratio of 1.40 for VPEAK = 2.5 V, a start of mstart = 1.80 and a 10 us hold ramp
+   stalled at 10.7 us, at a V2 crossing with the duty loop still far from its trim.
 
 **Reverse current through MP at D = 0.60.** With MP held on until the next MN pulse, IL fell to
 zero before each crossing at D = 0.60, RL = 150 ohm and then reversed, so CL pumped the link
@@ -510,3 +512,20 @@ reset at full output has no result, because its run stops at 7.8 us, before its 
 largest is 4.46 V, reset at tt), but the reset at full output and the start-up at ff_hot, where
 V2 can rise furthest, have no result, so the clamp stays open. The missing-edge timer would not
 act in the link-loss run, because the synchronizer edges never stop there.
+
+**Passive mode stalled the simulator at the V2 crossings.** A whole-circuit run held in passive
+mode (the d40_rl50 body with pwm_en low, vout released at 30 us, tt) stopped at its section bound
+at 38.9 us, on a synchronizer edge at a V2 crossing, with IL at 21 mA and vrect at -0.27 V. The
+time step fell by factors of eight to 1e-17 s. These runs, each to 50 us at tt, told the cause
+apart: at RL = 150 ohm, with less current at the crossings, it ran through. The schematic core
+stopped at 17.9 us, the ramp's set gate with its pwm_en device moved next to set_b at 37.9 us,
+itl4 = 100 at the same point and Gear integration one period later. Without the bridge's and MP's estimated PNPs it stopped at 4.9 us,
+and without the estimated well-to-substrate diodes it ran through. Tried: each well diode reaches
+vss through 20 ohm, an estimate of the substrate's spreading resistance to the taps. The passive
+run at tt then ran through 50 us, but at ss_cold it stopped at 34.9 us, where MP had turned off at
+zero current, lx rang down to -0.63 V and the reverse-current comparator's decision nodes toggled
+on every step. In a whole sign-off run the same change stopped d40_rl50 and sync at tt at 6.8 us
+and d32_rl50 at tt at 68.8 us, so it was withdrawn. The row benches at tt sit close to stalls at
+those two points: a probe source added to the d40_rl50 body (IL from a B source) stopped it at
+6.8 us too, and wiring in the ovp comparator stopped d32_rl50 at 68.8 us. Open
+(event_runs_stall).
