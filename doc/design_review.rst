@@ -186,9 +186,12 @@ the bench and corner that made it.
        zone) and run the transient in 2 us sections, each bounded by 10000 time points, with
        signoff's minutes key as a last bound.
      - tests/cases/measure_point_budget.sp; the CI log
-     - Fixed. No run of the last CI run reached a time-out or its section bound, and CI took
-       13.4 minutes on 8 cores. Each 100 us run takes about 8 minutes when eight share eight
-       cores, above the plan's 5, so the minutes keys are 15 and 20.
+     - Fixed for the row benches. In the last CI run no row bench reached a time-out or its
+       section bound, and CI took 24.2 minutes on 8 cores and 138 CPU-minutes. The start-up
+       bench still stops at its section bound in passive mode at tt and ss_cold (pending), and
+       the row benches at tt sit close to stalls at 6.8 us and 68.8 us, where small changes to
+       the circuit have stopped them (design notes). Each 100 us run takes about 8 minutes when
+       eight share eight cores, above the plan's 5, so the minutes keys are 15 and 20.
    * - 18
      - Nothing carries IL between MN's turn-off and MP's turn-on, because MP's body diode is
        switched away with its well, so lx rises about 1.5 V above vout.
@@ -215,8 +218,8 @@ the bench and corner that made it.
        and minutes key. The start from VOUT = 0 is a run outside CI. The sequencer enters the
        circuit through d_cosim, and the logic fault is aimed at logic_bench.
      - startup at every corner; make events (start-up from VOUT = 0)
-     - Built. The start-up bench prints passive_periods = 32 and m = 1.009 at ff_hot. At tt and
-       ss_cold it stops in passive mode at a V2 crossing before the first MN pulse (pending,
+     - Built. The start-up bench prints passive_periods = 32 and m = 1.009 at ff_hot (CI run).
+       At tt and ss_cold it stops in passive mode at a V2 crossing before the first MN pulse (pending,
        startup_sequence and event_runs_stall). The start from VOUT = 0 (make events) stops at
        67.9 us at tt and 71.8 us at ss_cold.
    * - 21

@@ -35,12 +35,14 @@ curves is the datasheet, [doc/datasheet.md](doc/datasheet.md).
 The table gives each locked row at each corner. Each figure names its bench (run it with
 `signoff sim signoff/retimedrectifier.toml BENCH --corner CORNER`) and says where it comes from:
 schematic (sch) means the blocks' hand-written netlists, extracted (ext) means that the drawn core
-is simulated from its capacitance extraction of build/gds/core.gds (build/signoff/retimedrectifier/netlists/core.spice,
-written by Magic) while the other blocks stay schematic. signoff's own table marks every row of
-this models configuration "on the schematic", whatever netlist a cell was simulated from. No
-figure comes from a model yet. Every figure below comes from one run of `.ci/run` on a clean clone
-of this revision with an empty HOME (`make test`, 8 cores, 13.4 minutes and 79 CPU-minutes), which ended SIGNOFF
-OPEN for retimedrectifier and SIGNOFF PASS for core.
+is simulated from its capacitance extraction of build/gds/core.gds (written by Magic) while the
+other blocks stay schematic, model means the real-number model (model/rectifier.sv), and RTL or
+routed means the sequencer. signoff's own table marks every row of this models configuration "on
+the schematic", whatever netlist a cell was simulated from. Every figure below comes from one run
+of `.ci/run` on a clean clone with an empty HOME (`make test` on commit 3aaa79a, 8 cores,
+24.2 minutes and 138 CPU-minutes), which ended SIGNOFF OPEN for retimedrectifier and SIGNOFF
+PASS for core. The datasheet, [doc/datasheet.md](doc/datasheet.md), has the same table with the
+curves.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -52,18 +54,29 @@ OPEN for retimedrectifier and SIGNOFF PASS for core.
 | Rectifier PCE, D = 0.40, RL = 50 ohm | | 93.9% | 93.1% | 93.9% | ext | d40_rl50 |
 | Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 94.7% | 93.9% | 94.5% | ext | d32_rl50 |
 | Power factor, D = 0.32, RL = 50 ohm | | 0.967 | 0.962 | 0.968 | ext | d32_rl50 |
-| M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | open | | | ext | d60_rl150 |
+| M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | no figure (open) | | | ext | d60_rl150 |
 | Synchronizer lag, worst of both | <= 8 deg | 1.49 deg | 1.79 deg | 2.13 deg | ext | sync |
 | Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
 | Gate non-overlap, shortest over vout | >= 3 ns | 6.51 ns | 8.30 ns | 5.67 ns | sch | deadtime |
 | Gate non-overlap, longest over vout | <= 15 ns | 9.18 ns | 12.51 ns | 7.73 ns | sch | deadtime |
+| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.54% | 2.71% | 1.14% | model, ext | model |
+| Passive periods after reset | 32 | no figure (open) | no figure (open) | 32 | ext, RTL | startup |
+| M at the end of the start-up run | >= 0.90 | no figure (open) | no figure (open) | 1.009 | ext, RTL | startup |
+| Failed checks of the sequencer's testbench | 0 | 0 | | | RTL, model | logic |
+| Unknown outputs after reset | 0 | 0 | | | RTL | logic |
+| Worst slack, slow corner, 5% derate | >= 0 ns | 0.863 ns | | | routed | flow |
+| Worst slack, fast corner, 5% derate | >= 0 ns | 0.107 ns | | | routed | flow |
+| Routing, DRC and antenna violations | 0 | 0 | | | routed | flow |
 | Largest V2 of the D = 0.40 run | | 2.54 V | 2.07 V | 3.13 V | ext | d40_rl50 |
 | Power factor, stretch | >= 0.97 at tt | 0.955 (missed) | | | ext | d40_rl50 |
 | PCE at D = 0.32, stretch | >= 85% at tt | 94.7% | | | ext | d32_rl50 |
 
-The D = 0.60 run at tt (d60_rl150) went through its 100 us and printed no figure, because its
-vout still drifted by 2.1% between the last two windows at VPEAK = 2.18 V. The planted fault
-(tests/faults/deadtime_short.patch) was caught in the same run.
+The start-up bench stops in passive mode at tt and ss_cold before the first MN pulse and prints
+no figure there. The D = 0.60 run at tt (d60_rl150) went through its 100 us and printed no
+figure, because its vout still drifted by 2.1% between the last two windows at VPEAK = 2.18 V.
+The three planted faults of this configuration (tests/faults/deadtime_short.patch,
+deadtime_slow_mn_report.patch and sequencer_count.patch) were caught in the same run, and the
+layout fault (tests/faults/mim_top_via.patch) in signoff/core.toml.
 
 Only a run of `signoff run` that ends with **SIGNOFF PASS** is signed off. The rectifier is not:
 every row that is not met yet, and every part that is not built, stands in
@@ -86,7 +99,7 @@ packages that are missing, and install the Python modules from PyPI where they a
 | Command | What it does |
 |---|---|
 | `make main` | Draws the core and simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner, with the core extracted, and prints its figures (about 5 minutes on one core). `make main CORNER=ss_cold` picks another corner. |
-| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this, in 13.4 minutes on 8 cores (79 CPU-minutes). |
+| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this, in 24.2 minutes on 8 cores (138 CPU-minutes). |
 
 Other targets write records that CI does not run:
 

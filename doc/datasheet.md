@@ -1,0 +1,178 @@
+# retimedrectifier datasheet
+
+retimedrectifier is a PWM switching rectifier for the receiver of a 500 kHz near-field wireless
+power link, on SKY130. It takes the voltage V2 of the receiver's parallel L2C2 resonator and
+delivers a DC output VOUT with no DC-DC converter behind it. The duty cycle D sets the ratio
+M(D) = VOUT/VPEAK, from below 1 up to about 1.6, and the inductor current follows abs(V2), so the
+resonator sees a near-resistive load with a power factor of at least 0.90.
+
+## How it works
+
+A cross-coupled MOS bridge rectifies V2 into vrect. An external inductor L runs from vrect to the
+switch node lx, where MN switches lx to vss and MP passes the inductor current to vout. Together
+they form a boost stage that restarts at every zero crossing of V2.
+
+Two phase synchronizers find the crossings, one for each half cycle. Each holds a capacitor at a
+diode-connected threshold while charge accumulates, and a mirrored pair trips when its input rises
+past that threshold. Each edge of ps_p or ps_n sets the PWM latch and starts a ramp of
+VREF per 1 us. MN conducts until the two-stage PWM comparator finds the ramp at vd, so
+D = vd/vref plus about 20 ns of fixed delay at tt (vd = 0.305 V gives D = 0.40). A
+non-overlap generator, a level shifter and tapered drivers turn MN and MP on in turn. MP's gate and its well are driven from max(vout, vdd), so MP is
+controlled from vout = 0, and a reverse-current comparator turns MP off once lx falls below vout,
+so that CL cannot drive charge back into the resonator. It acts 26 to 42 ns after the current
+reverses (reverse bench), which lets up to 32 mA flow back for that time.
+
+With a loss resistance R in the power path (bridge, switches, L's DCR and bond wires),
+
+    M(D) = (2/pi) (1 - D) / ((1 - D)^2 + R/RL)
+
+which is 2/(pi (1 - D)) for a lossless stage: 1.0 at D = 0.363 and 1.59 at D = 0.60.
+
+## Modes
+
+| Mode | pwm_en | MN | MP | M |
+|---|---|---|---|---|
+| Passive diode | 0 | off | on only while lx is above vout | about 2/pi, less the bridge drop |
+| PWM | 1 | on for D of each half period, from each synchronizer edge | on from MN's turn-off until IL reaches zero or the next edge | M(D) |
+
+After reset the start-up sequencer (rtl/sequencer.sv) holds pwm_en low for exactly 32
+synchronizer periods (64 us), counted on ps_p, and then raises it. The first MN pulse starts at
+the next synchronizer edge. When no ps_p edge arrives for 80 clocks of its 10 MHz clock (four
+V2 periods), it clears pwm_en and counts again.
+
+Note these limits of the present revision, each with its runs in the open items:
+- The reverse-current comparator takes its bias from vout and needs about 1.2 V there. Passive
+  mode started from vout = 0 therefore charges CL only slowly (0.28 V after 64 us at tt), so the
+  IP expects CL to be charged above about 1.2 V before the sequencer hands over to the PWM.
+- After a link loss the synchronizers keep firing on the decaying V2 for about 30 us, so the
+  sequencer does not return to passive mode, and lx falls to -0.56 V after each MN pulse.
+- The over-voltage comparator (spice/ovp.spice) is built and benched but not yet in the top
+  level, so vd must keep VOUT below 5.0 V: at D = 0.60 and VPEAK = 3.0 V VOUT reaches 5.2 V.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| ac_p, ac_n | inout | -0.8 to 5.0 V | resonator terminals, V2 = V(ac_p) - V(ac_n) |
+| vrect | output | power | bridge output, to the external L |
+| lx | inout | power | switch node, the other end of L |
+| vout | output | at most 5.0 V | output to CL and RL |
+| vss | ground | | one ground for power and control |
+| vdd | supply | 1.62 to 1.98 V | control supply |
+| vdrv | supply | equal to vdd | MN driver supply, kept apart so that gate charge stays out of vdd |
+| vd | input | 0 to 0.48 V | duty control, D = vd/vref plus fixed delays |
+| vref | input | 0.8 V | ramp full scale |
+| ibias | input | 10 uA into the pin | bias reference for every block |
+| pwm_en | input | 1.8 V logic | 0 selects passive-diode mode, 1 the PWM; driven by the sequencer |
+| ps_p, ps_n | output | 1.8 V logic | synchronizer outputs, to the sequencer and for test |
+
+The sequencer is a separate digital block with its own pins:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | 10 MHz clock |
+| rst_n | input | reset, asserted low, asynchronous assert and synchronous release |
+| ps_p | input | positive synchronizer output, asynchronous to clk |
+| pwm_en | output | to the rectifier's pwm_en |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Link frequency | | 500 | | kHz |
+| VPEAK, peak of V2 | 2.0 | 2.5 | 3.0 | V |
+| vdd, vdrv | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| vd | 0 | | 0.48 | V |
+| VOUT | | | 5.0 | V |
+
+## Board parts
+
+The IP needs these parts outside the die. The testbenches model them in benches/board/.
+
+| Part | Value | Note |
+|---|---|---|
+| L | 4.7 uH, 0.1 ohm DCR | between vrect and lx; sets the inductor current near zero at each crossing |
+| CL | 1 uF, 10 mohm ESR | on vout |
+| L2, C2 | 4.48 uH (Q = 20), 22 nF | receiver resonator, with C2 across the coil |
+| Bond wires | 1 nH, 30 mohm | on every power pad |
+
+## Results
+
+Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME (`make test` on commit 3aaa79a, 8 cores, 24.2 minutes and 138 CPU-minutes), which ended SIGNOFF OPEN for retimedrectifier and SIGNOFF PASS for core.
+The rows' limits are the specification's. The Source column says where a figure comes from:
+sch means the blocks' hand-written netlists, ext means that the drawn core is simulated from its
+capacitance extraction while the other blocks stay schematic, model means the real-number model,
+and RTL or routed means the sequencer. You can run any bench alone with
+`signoff sim signoff/retimedrectifier.toml BENCH --corner CORNER`.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.955 | 0.949 | 0.957 | ext | d40_rl50 |
+| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 126.5 mW | 81.2 mW | 184.2 mW | ext | d40_rl50 |
+| PWM cycles in the final ten V2 periods | 20 | 20 | 20 | 20 | ext | d40_rl50 |
+| Control current from vdd | <= 200 uA at tt | 81.6 uA | 68.7 uA | 103.9 uA | ext | d40_rl50 |
+| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.010 | 1.007 | 1.012 | ext | d40_rl50 |
+| Rectifier PCE, D = 0.40, RL = 50 ohm | | 93.9% | 93.1% | 93.9% | ext | d40_rl50 |
+| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 94.7% | 93.9% | 94.5% | ext | d32_rl50 |
+| Power factor, D = 0.32, RL = 50 ohm | | 0.967 | 0.962 | 0.968 | ext | d32_rl50 |
+| M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | no figure (open) | | | ext | d60_rl150 |
+| Synchronizer lag, worst of both | <= 8 deg | 1.49 deg | 1.79 deg | 2.13 deg | ext | sync |
+| Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
+| Gate non-overlap, shortest over vout | >= 3 ns | 6.51 ns | 8.30 ns | 5.67 ns | sch | deadtime |
+| Gate non-overlap, longest over vout | <= 15 ns | 9.18 ns | 12.51 ns | 7.73 ns | sch | deadtime |
+| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.54% | 2.71% | 1.14% | model, ext | model |
+| Passive periods after reset | 32 | no figure (open) | no figure (open) | 32 | ext, RTL | startup |
+| M at the end of the start-up run | >= 0.90 | no figure (open) | no figure (open) | 1.009 | ext, RTL | startup |
+| Failed checks of the sequencer's testbench | 0 | 0 | | | RTL, model | logic |
+| Unknown outputs after reset | 0 | 0 | | | RTL | logic |
+| Worst slack, slow corner, 5% derate | >= 0 ns | 0.863 ns | | | routed | flow |
+| Worst slack, fast corner, 5% derate | >= 0 ns | 0.107 ns | | | routed | flow |
+| Routing, DRC and antenna violations | 0 | 0 | | | routed | flow |
+| Largest V2 of the D = 0.40 run | | 2.54 V | 2.07 V | 3.13 V | ext | d40_rl50 |
+| Power factor, stretch | >= 0.97 at tt | 0.955 (missed) | | | ext | d40_rl50 |
+| PCE at D = 0.32, stretch | >= 85% at tt | 94.7% | | | ext | d32_rl50 |
+
+The start-up bench stops in passive mode at tt and ss_cold before the first MN pulse, so it
+prints no figure there, and the D = 0.60 run at tt goes through its 100 us without settling, so
+it prints no M. Both stand in the open items below. The sequencer's figures come from its RTL in
+Icarus and from the flow's routed layout, timed by OpenSTA with the flow's extracted parasitics.
+The largest V2 of any CI run is 4.21 V, in passive mode in the start-up run at ff_hot.
+
+## Curves
+
+The model's curves take each corner's parameters from the block benches (bridge, switches,
+deadtime, ramp and syncblock, schematic) and come from `make model-curves`, which also writes
+the tables in [model-results.md](model-results.md). M(D) describes a stage in continuous
+conduction. At RL = 150 ohm most points leave it, so the real M there is higher than the curve
+(the table marks those points).
+
+![M(D) from the model](model-m.png)
+
+![PF from the model](model-pf.png)
+
+![PCE from the model](model-pce.png)
+
+The waveforms around a V2 crossing come from `make plots` (bench crossing, D = 0.40,
+RL = 50 ohm, tt, core extracted, the last two V2 periods of a 100 us run). IL follows abs(V2)
+and returns to near zero at each crossing, so the link current i2 stays in phase with V2.
+Each synchronizer edge comes 8 to 10 ns after its crossing (about 1.6 deg).
+
+![V2, IL and the gates around a crossing](crossing-waves.png)
+
+## Layout
+
+The core (both synchronizers and the PWM comparator) is drawn by layout/core.py with klayout.db.
+Each synchronizer's matched devices are placed in common centroid with dummies, and the
+comparator's input pair as a cross-quad. signoff/core.toml checks it with DRC (KLayout and Magic)
+and LVS, and simulates its trip difference from the extraction. The image comes from
+`make layout-image`.
+
+![Core layout](core-layout.png)
+
+## Open items
+
+Every row that is not met and every part that is not finished stands in
+[signoff/pending](../signoff/pending) with its reason, and the design notes
+([design-notes.md](design-notes.md)) keep each failure with its cause and fix. Only a sign-off
+run that ends with SIGNOFF PASS is signed off, and this one is not.
