@@ -51,6 +51,17 @@ EXPECTED = {
     "ovp_wrong_ramp": {"trip_v": None, "release_v": None, "hysteresis_v": None},
     "ovp_no_trip": {"trip_v": None, "release_v": None, "hysteresis_v": None},
     "ovp_enable_early": {"enable_follows": (0, 0), "trip_v": (4.8, 0.003)},
+    "startup_known": {
+        "passive_periods": (32, 0), "m": (0.980, 0.002), "bad_half_periods": (0, 0),
+        "passive_half_periods": (64, 0), "first_pulse_us": (65.01, 0.01),
+        "duty": (0.400, 0.001), "vpeak": (2.500, 0.005),
+    },
+    "startup_late_enable": {"passive_periods": (33, 0), "m": (0.980, 0.002)},
+    "startup_edge_in_lag": {"passive_periods": (32, 0), "bad_half_periods": (0, 0)},
+    "startup_early_edge": {"bad_half_periods": (2, 0), "passive_periods": None, "m": None},
+    "startup_extra_edge": {"bad_half_periods": (1, 0), "passive_periods": None, "m": None},
+    "startup_duty_off": {"duty": (0.410, 0.001), "passive_periods": None, "m": None},
+    "startup_no_pulse": {"passive_periods": None, "m": None},
 }
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")

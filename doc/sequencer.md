@@ -79,7 +79,7 @@ passive_periods counts the rising edges of ps_p from the reset release to the fi
 and m is mean vout over mean VPEAK in the final 4 us. Neither is printed unless every passive
 half period, taken between V2 crossings moved 8 deg earlier, holds exactly one edge of each
 synchronizer, and unless duty is within 0.005 of 0.40 and VPEAK within 1% of the corner's value
-at the end. tests/test_startup.py checks these measures on synthetic waveforms.
+at the end. tests/run_tests.py checks these measures on synthetic waveforms (the startup_* cases in tests/cases/).
 
 | Corner | passive_periods | m | Run |
 |---|---|---|---|
