@@ -24,7 +24,7 @@ Vsense rect vrect 0
 Cdecouple vrect 0 1n
 Bload vrect 0 i = 10m + 150m * abs(v(srcp, srcn)) / {vpeak}
 
-Xbridge ac_p ac_n rect vdd vbn 0 bridge
+Xbridge ac_p ac_n rect vdd vdd vbn 0 0 bridge
 
 * Second bridge under the boost's current
 * The sink is the lossless inductor current of the boost stage at D = 0.40 with the board's
@@ -47,7 +47,7 @@ Vsense_boost rect_boost vrect_boost 0
 Cdecouple_boost vrect_boost 0 1n
 Btheta theta 0 v={boost_pi} * (1e6 * time - floor(1e6 * time))
 Bload_boost vrect_boost 0 i = max(0, {boost_a} * (1 - cos(v(theta))) - {boost_b} * max(0, v(theta) - {boost_theta}))
-Xbridge_boost ac_p_boost ac_n_boost rect_boost vdd_boost vbn_boost 0 bridge
+Xbridge_boost ac_p_boost ac_n_boost rect_boost vdd_boost vdd_boost vbn_boost 0 0 bridge
 
 .save v(ac_p) v(ac_n) v(vrect) i(vsense) i(vsupply) v(xbridge.vcn)
 + @q.xbridge.xqp.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic] @q.xbridge.xqn.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]

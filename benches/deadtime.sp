@@ -38,8 +38,8 @@ Rrect rectsrc rect 0.3
 Lboost rect lxl 4.7u
 Rdcr lxl lx 0.1
 Vmeasure voutnode vout 0
-Xswitches lx voutnode gn gp 0 switches
-Xdrive pwm vdd vdrv vout lx vhi gn gp vbn 0 drive
+Xswitches lx voutnode gn gp 0 0 switches
+Xdrive pwm vdd vdrv vout lx vhi gn gp vbn 0 0 drive
 Cload vout esr 1u
 Resr esr 0 10m
 Rload vout 0 50

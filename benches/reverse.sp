@@ -37,8 +37,8 @@ Vrect rectsrc 0 pwl(0 0 20n {vcharge} 410n {vcharge} 415n {vlow} 1.5u {vlow} 1.5
 Rrect rectsrc rect 0.05
 Lboost rect lxl {lboost}
 Rdcr lxl lx 0.1
-Xswitches lx vout gn gp 0 switches
-Xdrive pwm vdd vdrv vout lx vhi gn gp vbn 0 drive
+Xswitches lx vout gn gp 0 0 switches
+Xdrive pwm vdd vdrv vout lx vhi gn gp vbn 0 0 drive
 
 * Hold vout
 Vhold holdsrc 0 {voutheld}

@@ -14,14 +14,14 @@ Voutrn outrn 0 {vtest}
 Vgprn gprn 0 {vtest}
 Vgnrn gnrn 0 {vgs}
 Irn 0 lxrn 10m
-Xrn lxrn outrn gnrn gprn 0 switches
+Xrn lxrn outrn gnrn gprn 0 0 switches
 
 * Ron of MP at VSG = 1.62 V
 Voutrp outrp 0 {vtest}
 Vgprp gprp 0 {vtest-vgs}
 Vgnrp gnrp 0 0
 Irp 0 lxrp 10m
-Xrp lxrp outrp gnrp gprp 0 switches
+Xrp lxrp outrp gnrp gprp 0 0 switches
 
 * MN turn-on against a 0.3 A resistive pull-up
 Voutqn outqn 0 {vtest}
@@ -29,7 +29,7 @@ Vgpqn gpqn 0 {vtest}
 Rlxqn outqn lxqn 11
 Vgnqn drvqn 0 pulse(0 {vdd} 20n 1n 1n 100n 400n)
 Rgnqn drvqn gnqn 1
-Xqn lxqn outqn gnqn gpqn 0 switches
+Xqn lxqn outqn gnqn gpqn 0 0 switches
 
 * MP turn-on with 0.3 A already flowing into lx
 Voutqp outqp 0 {vtest}
@@ -37,7 +37,7 @@ Vgnqp gnqp 0 0
 Iqp 0 lxqp 0.3
 Vgpqp drvqp 0 pulse({vtest} 0 20n 1n 1n 100n 400n)
 Rgpqp drvqp gpqp 1
-Xqp lxqp outqp gnqp gpqp 0 switches
+Xqp lxqp outqp gnqp gpqp 0 0 switches
 
 * Switching cycle with 0.3 A of inductor current
 * The second deadtime is held for 60 ns so that lx settles on MP's MOS diode.
@@ -47,7 +47,7 @@ Vgnw drvnw 0 pwl(0 {vdd} 200n {vdd} 201n 0 500n 0 501n {vdd} 700n {vdd} 701n 0)
 Rgnw drvnw gnw 1
 Vgpw drvpw 0 pwl(0 {vtest} 210n {vtest} 211n 0 490n 0 491n {vtest} 760n {vtest} 761n 0)
 Rgpw drvpw gpw 1
-Xw lxw outw gnw gpw 0 switches
+Xw lxw outw gnw gpw 0 0 switches
 
 .save v(refdd) v(reftest) v(lxrn) v(lxrp) v(outrp) i(vgnqn) i(vgpqp) v(lxw) v(outw) v(xw.well)
 + @q.xw.xqlx.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]

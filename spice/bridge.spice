@@ -1,13 +1,13 @@
 * Cross-coupled MOS bridge
-.subckt bridge ac_p ac_n vrect vdd vbn vss
+.subckt bridge ac_p ac_n vrect vdd vdrv vbn pgnd vss
 
 * Low-side pair
 * 28 x 1000 um at L = 0.8 um. The longer channel cuts drain-induced leakage of the gate held
 * near threshold by about three times against L = 0.5 um, which is worth the wider device.
 * The g5v0d10v5 bins stop at W = 1010 um, so the width is carried as m copies that need no
 * mismatch draw of their own.
-XMNP ac_p gnp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=28
-XMNN ac_n gnn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=28
+XMNP ac_p gnp pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=28
+XMNN ac_n gnn pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=28
 
 * High-side pair
 * 64 x 1000 um, sized with the low side for 0.6 ohm weighted at ss_cold
@@ -66,7 +66,7 @@ XDNN gnn vdd vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 
 * the well junctions conduct. A 4000 um device biased at vcn carries the bench's 10 mA with vrect
 * about 0.3 V below vss. With 2000 um vrect fell to -0.38 V at ff_hot, and the PNPs carried
 * 50 uA into the substrate.
-XMF vrect vfw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=4
+XMF vrect vfw pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=4
 
 * Freewheel gate filter
 * The gate takes vcn through about 2 Mohm and holds it on 40 pF, so the swing of vrect through

@@ -1,13 +1,13 @@
 * Gate drivers
-.subckt gate_driver n_on_b p_off_hi vdd vdrv vhi vout use_vout_b use_vdd_b gn gp mn_off mp_off vss
+.subckt gate_driver n_on_b p_off_hi vdd vdrv vhi vout use_vout_b use_vdd_b gn gp mn_off mp_off pgnd vss
 
 * MN chain from vdrv
 * taper of 4 up to a last stage sized for the 17 pF MN gate with 5 ns edges at ss_cold
-XMN1N n1 n_on_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1N n1 n_on_b pgnd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN1P n1 n_on_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN2N n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=4.35 as=4.35 pd=16.2 ps=16.2
+XMN2N n2 n1 pgnd vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=4.35 as=4.35 pd=16.2 ps=16.2
 XMN2P n2 n1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=42.4 ps=42.4
-XMN3N gn n2 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=63.5 ps=63.5
+XMN3N gn n2 pgnd vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=63.5 ps=63.5
 XMN3P gn n2 vdrv vdrv sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=169 ps=169
 
 * MP pre-driver from vhi

@@ -1,17 +1,24 @@
 * PWM switching rectifier top level
-.subckt retimedrectifier ac_p ac_n vrect lx vout vss vdd vdrv vd vref ibias pwm_en ps_p ps_n
+.subckt retimedrectifier ac_p ac_n vrect lx vout pgnd vss vdd vdrv vd vref ibias pwm_en ps_p ps_n
 
 * Bias
 Xbias ibias vbp vdd vss bias
 
 * Power path
-Xbridge ac_p ac_n vrect vdd ibias vss bridge
-Xswitches lx vout_int gn gp vss switches
+Xbridge ac_p ac_n vrect vdd vdrv ibias pgnd vss bridge
+Xswitches lx vout_int gn gp pgnd vss switches
 
 * Control
 Xcore ac_p ac_n ramp vd vdd ibias ps_p ps_n vcomp vss core
 Xramp ps_p ps_n vcomp pwm_en vref vdd ibias vbp ramp pwm vss ramp
-Xdrive pwm vdd vdrv vout_int lx vhi gn gp ibias vss drive
+Xdrive pwm vdd vdrv vout_int lx vhi gn gp ibias pgnd vss drive
+
+* Decouple the supplies on chip
+* vdrv is decoupled to pgnd, not to vss, so that MN's driver rides on pgnd's bounce. About
+* 220 pF holds vdrv within 0.15 V over MN's 30 pC of gate charge. vdd gets about 110 pF to vss
+* behind its own bond wire.
+XCVDRV vdrv pgnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=120
+XCVDD vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=60
 
 * Estimated wire loads
 * Power metal from the MP array to the vout pad, 20 mohm

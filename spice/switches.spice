@@ -1,11 +1,11 @@
 * Power switches
-.subckt switches lx vout gn gp vss
+.subckt switches lx vout gn gp pgnd vss
 
 * Low-side switch MN
 * The g5v0d10v5 bins stop at W = 1010 um, so the width is carried as m copies of one
 * 1000 um device. A power switch needs no mismatch draw of its own.
 * 12 x 1000 um at L = 0.5 um gives 0.41 ohm at VGS = 1.62 V in the weakest corner (ff_hot)
-XMN lx gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=12
+XMN lx gn pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=12
 
 * High-side switch MP
 * 50 x 1000 um at L = 0.5 um gives 0.36 ohm at VSG = 1.62 V in the weakest corner (ss_cold)

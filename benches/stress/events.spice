@@ -39,11 +39,13 @@ Vsettle_tau settle_tau 0 {rl*cload}
 * Supplies, each through its source resistance
 Vsupply supply 0 {vdd}
 Vsense_vdd supply vdd_src 0
-Rvdd vdd_src vdd 0.5
-Cvdd vdd 0 100n
+Rvdd vdd_src vdd_board 0.5
+Cvdd vdd_board 0 100n
+Xbond_vdd vdd vdd_board bond
 Vdriver driver_supply 0 {vdd}
-Rvdrv driver_supply vdrv 0.5
-Cvdrv vdrv 0 100n
+Rvdrv driver_supply vdrv_board 0.5
+Cvdrv vdrv_board 0 100n
+Xbond_vdrv vdrv vdrv_board bond
 Vreference reference 0 0.8
 Rvref reference vref 1k
 Cvref vref 0 1n
@@ -64,13 +66,14 @@ Renable enable pwm_en 100
 .ic v(watch)=0 v(timed_out)=0
 
 * Rectifier and board
-Xdut ac_p ac_n vrect lx vout vss vdd vdrv vd vref ibias pwm_en ps_p ps_n retimedrectifier
+Xdut ac_p ac_n vrect lx vout pgnd vss vdd vdrv vd vref ibias pwm_en ps_p ps_n retimedrectifier
 Xlink tx ac_p_link ac_n link
 Vsense_i2 ac_p_link ac_p 0
 Xinductor vrect lx boost_inductor
 Xbond_vout vout vout_board bond
 Vsense_out vout_board load 0
 Xload load output_load
+Xbond_pgnd pgnd 0 bond
 Xbond_vss vss 0 bond
 .ic v(load)=0
 
