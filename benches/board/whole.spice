@@ -31,6 +31,10 @@
 .param tx_ramp=4u loop_start=6u hold_end=10u settle_start=30u
 .param duty_gain=1.2e5 hold_gain=2e7
 
+* Event settings, which the event decks set after this file
+* A parameter's last definition holds, so a deck that sets these does so below its include.
+.param disable_time=1 link_off=1 sequencer_timeout=1 vd_start={0.8*dduty-0.02}
+
 * Targets for the bench loops
 Vduty_target duty_target 0 {dduty}
 Vvpeak_target vpeak_target 0 {vpeak}
@@ -51,8 +55,20 @@ Rvref reference vref 1k
 Cvref vref 0 1n
 Ibias supply ibias 10u
 Rbias_leak supply ibias 10meg
-Venable enable 0 pwl(0 0 {enable_time} 0 {enable_time+1n} {vdd})
+
+* pwm_en from the bench, cleared as the sequencer clears it
+* pwm_en rises at enable_time and falls at disable_time. It also falls once ps_p has stayed low
+* for sequencer_timeout, as the sequencer clears pwm_en 80 clocks after the last ps_p edge, and it
+* stays low because no edge comes to count again. The row benches keep the default event settings,
+* which never clear it.
+Venable_plan enable_plan 0 pwl(0 0 {enable_time} 0 {enable_time+1n} {vdd} {disable_time} {vdd} {disable_time+1n} 0)
+Cwatch watch 0 1n
+Bwatch 0 watch i=(v(ps_p) > {0.5*vdd}) ? -v(watch)*10m : {1n/sequencer_timeout}
+Ctimed_out timed_out 0 1n
+Btimed_out 0 timed_out i=(v(watch) > 1 && v(timed_out) < 1) ? 1m : 0
+Benable enable 0 v=v(enable_plan)*(1-min(1, v(timed_out)))
 Renable enable pwm_en 100
+.ic v(watch)=0 v(timed_out)=0
 
 * Rectifier and board
 Xdut ac_p ac_n vrect lx vout pgnd vss vdd vdrv vd vref ibias pwm_en ps_p ps_n retimedrectifier
@@ -99,9 +115,10 @@ Rduty_1 duty duty_1 1k
 Cduty_1 duty_1 0 1n
 Rduty_2 duty_1 duty_filtered 1k
 Cduty_2 duty_filtered 0 1n
-Bvd_loop 0 vd_loop i={duty_gain}*(v(duty_target)-v(duty_filtered))*(time>{loop_start})
+* The loop also holds while pwm_en is low, so that passive mode does not wind it up.
+Bvd_loop 0 vd_loop i={duty_gain}*(v(duty_target)-v(duty_filtered))*(time>{loop_start})*(v(pwm_en) > {0.5*vdd})
 Cvd_loop vd_loop 0 1
-.ic v(vd_loop)={0.8*dduty-0.02}
+.ic v(vd_loop)={vd_start}
 Bvd vd_source 0 v=max(0, min(0.56, v(vd_loop)))
 Rvd vd_source vd 1k
 
@@ -117,6 +134,7 @@ Cpeak_2 peak_filtered 0 1n
 * amplitude could not trim VPEAK within the run: VPEAK and vout settle together over tens of
 * microseconds, and each loop that was tried wound up on that settling and left vout drifting
 * (see the design notes). A deck whose VPEAK is off by more than 1% prints no figure.
-Btransmitter tx 0 v={vpeak/amplitude_ratio}*min(1, time/{tx_ramp})*sin(2*pi*500k*time)
+* The transmitter stops at link_off, with a 10 ns fall.
+Btransmitter tx 0 v={vpeak/amplitude_ratio}*min(1, time/{tx_ramp})*max(0, min(1, ({link_off}-time)/10n))*sin(2*pi*500k*time)
 
 .include benches/board/probes.spice

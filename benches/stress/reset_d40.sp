@@ -13,8 +13,8 @@ Reset of the whole rectifier from PWM at D = 0.40, RL = 50 ohm
 
 * Clear pwm_en at 50 us, 20 us into the free run
 .param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio={vpeak > 2.75 ? 1.572 : 1.582} hold_ramp=6u
+.include benches/board/whole.spice
 .param enable_time=2u disable_time=50u link_off=1 vd_start={0.8*dduty-0.02} sequencer_timeout=1
-.include benches/stress/events.spice
 
 .include benches/stress/events_saves.spice
 

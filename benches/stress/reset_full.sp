@@ -19,8 +19,8 @@ Reset of the whole rectifier at full output, D = 0.60, RL = 150 ohm, VPEAK = 3.0
 * brings it there and lets go at 20 us. The hold is not trimmed, because the free operating point
 * at this D and VPEAK lies above 5 V. The amplitude gives VPEAK near 3.0 V against the held vout.
 .param dduty=0.60 rl=150 mstart=1.45 amplitude_ratio=1.25 hold_ramp=8u
+.include benches/board/whole.spice
 .param enable_time=3u disable_time=24u link_off=1 vd_start={0.8*dduty-0.02} sequencer_timeout=1
-.include benches/stress/events.spice
 .param hold_end=20u settle_start=20u
 
 .include benches/stress/events_saves.spice
