@@ -10,6 +10,7 @@ Whole rectifier at D = 0.60, RL = 150 ohm
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
+.include spice/ovp.spice
 
 .param dduty=0.60 rl=150 mstart=1.45 amplitude_ratio=1.56 hold_ramp=8u enable_time=4u
 .include benches/board/whole.spice

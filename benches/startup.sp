@@ -10,6 +10,7 @@ Start-up of the whole rectifier with the sequencer, D = 0.40, RL = 50 ohm
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
+.include spice/ovp.spice
 
 * The bench's own enable source never rises: the sequencer drives pwm_en.
 .param dduty=0.40 rl=50 mstart=0.72 amplitude_ratio={vpeak > 2.75 ? 1.572 : 1.582} hold_ramp=6u enable_time=1

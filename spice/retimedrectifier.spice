@@ -10,8 +10,13 @@ Xswitches lx vout_int gn gp pgnd vss switches
 
 * Control
 Xcore ac_p ac_n ramp vd vdd ibias ps_p ps_n vcomp vss core
-Xramp ps_p ps_n vcomp pwm_en vref vdd ibias vbp ramp pwm vss ramp
+Xramp ps_p ps_n vcomp enable vref vdd ibias vbp ramp pwm vss ramp
 Xdrive pwm vdd vdrv vout_int lx vhi gn gp ibias pgnd vss drive
+
+* Output over-voltage protection
+* The divider sits on the vout pad, after the power metal, so the MP current's drop stays out
+* of the trip.
+Xovp vout pwm_en vref vdd vbp enable vss ovp
 
 * Decouple the supplies on chip
 * vdrv is decoupled to pgnd, not to vss, so that MN's driver rides on pgnd's bounce. About
@@ -32,4 +37,5 @@ Cwire_vcomp vcomp vss 10f
 Cwire_pwm pwm vss 20f
 Cwire_ibias ibias vss 50f
 Cwire_vbp vbp vss 50f
+Cwire_enable enable vss 20f
 .ends retimedrectifier

@@ -10,6 +10,7 @@ Voltage stress of the whole rectifier at D = 0.60, RL = 150 ohm, VPEAK = 3.0 V
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
+.include spice/ovp.spice
 
 * Raise VPEAK to 3.0 V at every corner
 * The last definition of a parameter holds in ngspice, so this one replaces the corner's vpeak.

@@ -10,6 +10,7 @@ Reset of the whole rectifier from PWM at D = 0.40, RL = 50 ohm
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
+.include spice/ovp.spice
 
 * Clear pwm_en at 50 us, 20 us into the free run
 .param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio={vpeak > 2.75 ? 1.572 : 1.582} hold_ramp=6u

@@ -10,6 +10,7 @@ Reset of the whole rectifier at full output, D = 0.60, RL = 150 ohm, VPEAK = 3.0
 .include spice/supply_select.spice
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
+.include spice/ovp.spice
 
 * Raise VPEAK to 3.0 V at every corner
 .param vpeak=3.0
