@@ -15,6 +15,7 @@ EXPECTED = {
         "m": (0.980, 0.002), "iq_ua": (60.0, 0.5), "pwm_cycles": (20, 0),
         "duty": (0.400, 0.001), "vpeak": (2.500, 0.005), "vd": (0.300, 0.001),
         "drift_pct": (0.0, 0.01), "drift_limit_pct": (0.25, 0.0001), "v2_max_v": (2.5, 0.01),
+        "vrect_min_v": (-1.25, 0.005), "il_min_ma": (100.0, 0.5),
     },
     "measure_pulse_at_window_start": {"pwm_cycles": (20, 0), "duty": (0.400, 0.001)},
     "measure_reverse_power": {"pf": (-0.900, 0.002), "pce_pct": (-88.93, 0.3)},
@@ -32,6 +33,18 @@ EXPECTED = {
     "measure_duty_off": {"duty": (0.410, 0.001), "pf": None, "pce_pct": None, "m": None},
     "measure_missing_sense": {"pf": None, "duty": None, "pout_mw": None},
     "measure_point_budget": {"pf": None, "pout_mw": None, "m": None, "pwm_cycles": None},
+    "whole_run_vrect_low": {
+        "vrect_min_v": (-0.25, 0.005), "vrect_min_us": (20.0, 0.01),
+        "il_min_ma": (-60.0, 0.5), "il_min_us": (10.0, 0.01), "v2_max_v": (2.5, 0.01),
+    },
+    "whole_run_ac_n_low": {
+        "vrect_min_v": (-0.20, 0.005), "vrect_min_us": (12.5, 0.01),
+        "il_min_ma": (-60.0, 0.5), "il_min_us": (30.0, 0.01),
+    },
+    "whole_run_ac_p_low": {"vrect_min_v": (-0.20, 0.005), "vrect_min_us": (13.5, 0.01)},
+    "whole_run_no_vss": {"vrect_min_v": None, "vrect_min_us": None, "il_min_ma": (-60.0, 0.5)},
+    "whole_run_no_ac_n": {"vrect_min_v": None, "vrect_min_us": None, "il_min_ma": (-60.0, 0.5)},
+    "whole_run_no_inductor": {"il_min_ma": None, "il_min_us": None, "vrect_min_v": (-0.25, 0.005)},
     "lag_known": {
         "lag_p_deg": (3.6, 0.05), "lag_n_deg": (5.4, 0.05), "lag_deg": (5.4, 0.05),
         "vlow_min_mv": (-117.6, 1.0), "vlow_max_mv": (-78.5, 1.0),
@@ -45,12 +58,12 @@ EXPECTED = {
     "lag_duty_off": {"duty": (0.410, 0.001), "lag_deg": None, "lag_p_deg": None, "lag_n_deg": None},
     "lag_vpeak_off": {"vpeak": (2.53, 0.001), "lag_deg": None, "lag_p_deg": None, "lag_n_deg": None},
     "ovp_known": {
-        "trip_v": (4.8, 0.003), "release_v": (4.6, 0.003), "hysteresis_v": (0.2, 0.005),
+        "trip_v": (5.15, 0.003), "release_v": (5.05, 0.003), "hysteresis_v": (0.1, 0.005),
         "enable_follows": (1, 0), "iq_ua": (3.0, 0.01), "ivout_ua": (2.0, 0.01),
     },
     "ovp_wrong_ramp": {"trip_v": None, "release_v": None, "hysteresis_v": None},
     "ovp_no_trip": {"trip_v": None, "release_v": None, "hysteresis_v": None},
-    "ovp_enable_early": {"enable_follows": (0, 0), "trip_v": (4.8, 0.003)},
+    "ovp_enable_early": {"enable_follows": (0, 0), "trip_v": (5.15, 0.003)},
     "startup_known": {
         "passive_periods": (32, 0), "m": (0.980, 0.002), "bad_half_periods": (0, 0),
         "passive_half_periods": (64, 0), "first_pulse_us": (65.01, 0.01),

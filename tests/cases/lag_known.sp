@@ -23,6 +23,8 @@ Vduty_target duty_target 0 0.40
 Vvpeak_target vpeak_target 0 2.5
 Bv2 v2 0 v=v(ac_p)-v(ac_n)
 
+.include tests/cases/power_path.spice
+
 * Run length and the time points allowed for each 2 us section
 .control
 let run_stop = 40u

@@ -33,6 +33,8 @@ Vsettle_tau settle_tau 0 50u
 
 .include benches/board/probes.spice
 
+.include tests/cases/power_path.spice
+
 * Run length and the time points allowed for each 2 us section
 .control
 let run_stop = 80u

@@ -32,6 +32,8 @@ Vvpeak_target vpeak_target 0 2.5
 
 .include benches/board/probes.spice
 
+.include tests/cases/power_path.spice
+
 * Run length and the time points allowed for each 2 us section
 .control
 let run_stop = 80u
