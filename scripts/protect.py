@@ -15,6 +15,7 @@ HALF_PERIOD = 1e-6
 LX_ABOVE_WELL_LIMIT = 0.3
 ON_TIME_TOLERANCE = 0.10
 LX_LOW_LIMIT = -0.3
+JUNCTION_LOW_LIMIT = -0.3
 PIN_LIMIT = 5.0
 
 # Raw names of the event runs
@@ -157,6 +158,8 @@ def measure(bench, waves, event, run_stop=None):
     gate_mp = wave(waves, "v(xdut.gp)")
     threshold = wave(waves, "v(threshold)")
     inductor = wave(waves, IL)
+    vrect = wave(waves, "v(vrect)")
+    vss = wave(waves, "v(vss)")
     v2 = ac_p - ac_n
     substrate = -sum(wave(waves, name) for name in PNPS)
 
@@ -168,6 +171,7 @@ def measure(bench, waves, event, run_stop=None):
     checks = []
     figures["end_us"] = float(time[-1]) * 1e6
     figures["il_min_ma"] = tuple(np.multiply(extreme(time, inductor, lowest=True), (1e3, 1)))
+    figures["vrect_min_v"] = extreme(time, np.minimum(np.minimum(vrect, ac_p), ac_n) - vss, lowest=True)
     figures["v2_max_v"] = extreme(time, np.abs(v2))
     figures["ac_p_max_v"] = extreme(time, ac_p)
     figures["ac_n_max_v"] = extreme(time, ac_n)
@@ -186,6 +190,8 @@ def measure(bench, waves, event, run_stop=None):
         checks.append(("run reaches its end", "%.1f us" % (time[-1] * 1e6), "%.1f us" % (run_stop * 1e6), False))
     checks.append(("max(V(lx) - V(well))", "%.3f V" % figures["lx_above_well_v"][0],
                    "< %.1f V" % LX_ABOVE_WELL_LIMIT, figures["lx_above_well_v"][0] < LX_ABOVE_WELL_LIMIT))
+    checks.append(("min of V(vrect), V(ac_p), V(ac_n) against V(vss)", "%.3f V" % figures["vrect_min_v"][0],
+                   ">= %.1f V" % JUNCTION_LOW_LIMIT, figures["vrect_min_v"][0] >= JUNCTION_LOW_LIMIT))
     pins = max(figures["ac_p_max_v"][0], figures["ac_n_max_v"][0])
     checks.append(("max V(ac_p), V(ac_n)", "%.2f V" % pins, "<= %.1f V" % PIN_LIMIT, pins <= PIN_LIMIT))
 
@@ -304,6 +310,7 @@ def value_at(value, unit):
 
 LABELS = [
     ("il_min_ma", "Most negative IL", "mA"),
+    ("vrect_min_v", "Lowest of vrect, ac_p and ac_n against vss", "V"),
     ("v2_max_v", "Largest abs(V2)", "V"),
     ("ac_p_max_v", "Largest V(ac_p)", "V"),
     ("ac_n_max_v", "Largest V(ac_n)", "V"),
@@ -363,11 +370,13 @@ def markdown(results, command):
            "time points for one 2 us section stops there, and its figures cover the time before the "
            "stop.", "",
            "IL is the current in the boost inductor from vrect to lx, so a negative IL flows back from "
-           "vout into the link. The substrate current is the collector current of the parasitic PNPs "
-           "of MP and of the bridge, positive into the substrate. In the reset and link-loss runs it "
-           "and lx against the well are taken from the event on, because the bench start raises "
-           "pwm_en while vout is still on its hold ramp. MP counts as on while its gate is below half "
-           "of max(vout, vdd), and MN while its gate is above the bench's replica threshold.", ""]
+           "vout into the link. vrect, the high side's n-well, and the n+ terminals ac_p and ac_n must "
+           "stay above %.1f V against vss, so that their junctions to the substrate stay off. The "
+           "substrate current is the collector current of the parasitic PNPs of MP and of the bridge, "
+           "positive into the substrate. In the reset and link-loss runs it and lx against the well "
+           "are taken from the event on, because the bench start raises pwm_en while vout is still "
+           "on its hold ramp. MP counts as on while its gate is below half of max(vout, vdd), and MN "
+           "while its gate is above the bench's replica threshold." % JUNCTION_LOW_LIMIT, ""]
     clamp = any("clamp_max_ma" in result["figures"] for result in results)
     if not clamp:
         out += ["The circuit has no shunt clamp on ac_p and ac_n, so no clamp current is printed.", ""]

@@ -12,15 +12,28 @@ KINDS = ["nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5"]
 PAIRS = ["gs", "gd", "ds", "bs", "bd"]
 
 # Ratings in volts for each terminal pair
-# The kit gives the g5v0d10v5 junctions no rating of their own, so the body pairs are held to
-# the drain-source rating.
+# A 1.8 V device is held to 1.98 V on every pair. A g5v0d10v5 device is held to the ranges in
+# which the kit's models are valid (SKY130 PDK documentation, Device Details, sections
+# "5.0V/10.5V NMOS FET" and "5.0V/10.5V PMOS FET", operating voltages where SPICE models are
+# valid): VGS 0 to 5.5 V, VDS 0 to 11.0 V and VBS 0 to 5.5 V. The gate-drain voltage of an off
+# device can reach its VDS, and so can the body-drain voltage with the body at the source.
+LOW_VOLTAGE = 1.98
+HIGH_VOLTAGE = {"gs": 5.5, "gd": 11.0, "ds": 11.0, "bs": 5.5, "bd": 11.0}
 RATINGS = {
-    "nfet_01v8": {"gs": 1.98, "gd": 1.98, "ds": 1.98, "bs": 1.98, "bd": 1.98},
-    "pfet_01v8": {"gs": 1.98, "gd": 1.98, "ds": 1.98, "bs": 1.98, "bd": 1.98},
-    "nfet_g5v0d10v5": {"gs": 5.5, "gd": 5.5, "ds": 10.5, "bs": 10.5, "bd": 10.5},
-    "pfet_g5v0d10v5": {"gs": 5.5, "gd": 5.5, "ds": 10.5, "bs": 10.5, "bd": 10.5},
+    "nfet_01v8": dict.fromkeys(PAIRS, LOW_VOLTAGE),
+    "pfet_01v8": dict.fromkeys(PAIRS, LOW_VOLTAGE),
+    "nfet_g5v0d10v5": dict(HIGH_VOLTAGE),
+    "pfet_g5v0d10v5": dict(HIGH_VOLTAGE),
 }
-VOUT_RATING = 5.0
+
+# Rating of the output with lx's overshoot counted
+# MP's gate is pulled to vss while lx can still be above vout, so the higher of vout and lx
+# against vss is held to the 5.5 V gate-source limit of MP and the vout-domain devices.
+OUTPUT_RATING = 5.5
+
+# Supplies across the 1.8 V devices on the die, each held to LOW_VOLTAGE
+# MN's driver sits between vdrv and pgnd, and a device that straddles the grounds sees vdd - pgnd.
+SUPPLY_PAIRS = [("vdd", "vss"), ("vdd", "pgnd"), ("vdrv", "pgnd")]
 
 # Rectifier instance of the testbench
 DUT = "xdut."
@@ -34,6 +47,8 @@ GATE_MP = "xdut.gp"
 GATE_MN = "xdut.gn"
 VOUT_INT = "xdut.vout_int"
 VDD = "vdd"
+VDRV = "vdrv"
+PGND = "pgnd"
 
 # vout runs free of the bench's hold from settle_start in benches/board/whole.spice
 FREE_RUN = 30e-6
@@ -193,7 +208,7 @@ def saved_nets(run_folder):
     nets = set()
     for device in devices:
         nets.update(device[2:6])
-    nets.update([LX, VOUT, VSS, WELL, GATE_MP, GATE_MN, VOUT_INT, VDD])
+    nets.update([LX, VOUT, VSS, WELL, GATE_MP, GATE_MN, VOUT_INT, VDD, VDRV, PGND])
     nets.discard("0")
     return sorted(nets)
 
@@ -237,7 +252,7 @@ def run_figures(run_folder):
     if not os.path.exists(path):
         return figures, ["no log"]
     for line in open(path, errors="replace"):
-        match = re.match(r"\s*(duty|vd|vpeak|vout_v|drift_pct|v2_max_v|m|pf)\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"\s*(duty|vd|vpeak|vout_v|drift_pct|v2_max_v|vrect_min_v|il_min_ma|m|pf)\s*=\s*(\S+)\s*$", line)
         if match:
             try:
                 figures[match.group(1)] = float(match.group(2))
@@ -272,6 +287,89 @@ def worst_in_windows(time, value, starts, before, after):
     return best
 
 
+def pair_voltages(kind, drain, gate, source, bulk, body_tied):
+    """Return the absolute voltage of each terminal pair of a MOSFET over time.
+
+    The source is taken at each instant as the channel terminal at the lower voltage for an
+    NMOS and at the higher for a PMOS, as the kit states its ranges, so a device whose drain
+    and source swap roles is rated on its real gate-source voltage. A body tied to a channel
+    terminal gives no body pair, because its pairs are then VDS or a forward junction.
+    """
+    if kind.startswith("n"):
+        source_side = np.minimum(drain, source)
+    else:
+        source_side = np.maximum(drain, source)
+    drain_side = drain + source - source_side
+    pairs = {"gs": np.abs(gate - source_side), "gd": np.abs(gate - drain_side),
+             "ds": np.abs(drain - source)}
+    if not body_tied:
+        pairs["bs"] = np.abs(bulk - source_side)
+        pairs["bd"] = np.abs(bulk - drain_side)
+    return pairs
+
+
+def peak(time, value):
+    """Return the largest value and its time."""
+    index = int(np.argmax(value))
+    return (float(value[index]), float(time[index]))
+
+
+def stage_figures(waves, missing):
+    """Return the figures of the power stage, the output and the supplies on the die.
+
+    A figure whose nets were not saved is left out and its nets are added to missing.
+    """
+    time = waves["time"]
+    figures = {}
+
+    def nets(*names):
+        found = []
+        for name in names:
+            try:
+                found.append(voltage(waves, name))
+            except KeyError as error:
+                missing.add(str(error))
+                return None
+        return found
+
+    # Output, with lx's overshoot counted
+    found = nets(VOUT, LX, VOUT_INT, VSS)
+    if found:
+        vout, lx, vout_int, vss = found
+        figures["vout_max"] = peak(time, vout)
+        figures["output_peak"] = peak(time, np.maximum(vout_int, lx) - vss)
+        figures["lx_above_vout"] = peak(time, lx - vout)
+        figures["lx_below_vss"] = peak(time, vss - lx)
+
+    # Supplies and grounds on the die
+    for high, low in SUPPLY_PAIRS:
+        found = nets(high, low)
+        if found:
+            figures["%s_over_%s" % (high, low)] = peak(time, found[0] - found[1])
+    for ground in (VSS, PGND):
+        found = nets(ground)
+        if found:
+            lowest = int(np.argmin(found[0]))
+            figures["%s_low" % ground] = (float(found[0][lowest]), float(time[lowest]))
+            figures["%s_high" % ground] = peak(time, found[0])
+
+    # lx above the well, over the run and at each switch turn-off
+    # MP turns off as gp rises through half its swing, MN as gn falls through half of vdd.
+    found = nets(LX, WELL, GATE_MP, GATE_MN, VOUT_INT, VDD)
+    if found:
+        lx, well, gate_mp, gate_mn, vout_int, vdd = found
+        over_well = lx - well
+        figures["lx_above_well"] = peak(time, over_well)
+        supply = np.maximum(vout_int, vdd)
+        mp_off = edges(time, gate_mp - 0.5 * supply, 0.0, True)
+        mn_off = edges(time, gate_mn - 0.5 * vdd, 0.0, False)
+        figures["lx_above_well_mp_off"] = worst_in_windows(time, over_well, mp_off, 5e-9, 60e-9)
+        figures["lx_above_well_mn_off"] = worst_in_windows(time, over_well, mn_off, 5e-9, 60e-9)
+        figures["lx_above_well_mp_off_free"] = worst_in_windows(
+            time, over_well, mp_off[mp_off >= FREE_RUN], 5e-9, 60e-9)
+    return figures
+
+
 def stress(run_folder):
     """Return the worst terminal voltages of every device and the power-stage figures."""
     waves = read_raw(os.path.join(run_folder, "stress.raw"))
@@ -282,17 +380,14 @@ def stress(run_folder):
     worst = {}
     for name, kind, drain, gate, source, bulk, finger in devices:
         try:
-            level = {"d": voltage(waves, drain), "g": voltage(waves, gate),
-                     "s": voltage(waves, source), "b": voltage(waves, bulk)}
+            levels = [voltage(waves, net) for net in (drain, gate, source, bulk)]
         except KeyError as error:
             missing.add(str(error))
             continue
         entry = worst.setdefault(name, {"kind": kind, "fingers": 0, "nets": (drain, gate, source, bulk)})
         entry["fingers"] += 1
-        for pair in PAIRS:
-            if pair[0] == "b" and bulk == (source if pair == "bs" else drain):
-                continue
-            difference = np.abs(level[pair[0]] - level[pair[1]])
+        pairs = pair_voltages(kind, *levels, body_tied=bulk in (drain, source))
+        for pair, difference in pairs.items():
             index = int(np.argmax(difference))
             value = float(difference[index])
             over = float(np.sum(step[difference[1:] > RATINGS[kind][pair]]))
@@ -300,46 +395,10 @@ def stress(run_folder):
                 entry[pair] = (value, float(time[index]))
             entry["over_" + pair] = max(entry.get("over_" + pair, 0.0), over)
 
-    # Power-stage figures
-    lx = voltage(waves, LX)
-    vout = voltage(waves, VOUT)
-    well = voltage(waves, WELL)
-    gate_mp = voltage(waves, GATE_MP)
-    gate_mn = voltage(waves, GATE_MN)
-    supply = np.maximum(voltage(waves, VOUT_INT), voltage(waves, VDD))
-    figures = {}
-    index = int(np.argmax(vout))
-    figures["vout_max"] = (float(vout[index]), float(time[index]))
-    above = lx - vout
-    index = int(np.argmax(above))
-    figures["lx_above_vout"] = (float(above[index]), float(time[index]))
-    below = voltage(waves, VSS) - lx
-    index = int(np.argmax(below))
-    figures["lx_below_vss"] = (float(below[index]), float(time[index]))
-    rail = voltage(waves, VDD) - voltage(waves, VSS)
-    index = int(np.argmax(rail))
-    figures["vdd_over_vss"] = (float(rail[index]), float(time[index]))
-    ground = voltage(waves, VSS)
-    index = int(np.argmin(ground))
-    figures["vss_low"] = (float(-ground[index]), float(time[index]))
-    index = int(np.argmax(ground))
-    figures["vss_high"] = (float(ground[index]), float(time[index]))
-    over_well = lx - well
-    index = int(np.argmax(over_well))
-    figures["lx_above_well"] = (float(over_well[index]), float(time[index]))
-
-    # lx above the well at each switch turn-off
-    # MP turns off as gp rises through half its swing, MN as gn falls through half of vdd.
-    mp_off = edges(time, gate_mp - 0.5 * supply, 0.0, True)
-    mn_off = edges(time, gate_mn - 0.5 * voltage(waves, VDD), 0.0, False)
-    figures["lx_above_well_mp_off"] = worst_in_windows(time, over_well, mp_off, 5e-9, 60e-9)
-    figures["lx_above_well_mn_off"] = worst_in_windows(time, over_well, mn_off, 5e-9, 60e-9)
-    figures["lx_above_well_mp_off_free"] = worst_in_windows(
-        time, over_well, mp_off[mp_off >= FREE_RUN], 5e-9, 60e-9)
+    figures = stage_figures(waves, missing)
     figures["end_us"] = float(time[-1]) * 1e6
     v2 = np.abs(voltage(waves, "ac_p") - voltage(waves, "ac_n"))
-    index = int(np.argmax(v2))
-    figures["v2_peak"] = (float(v2[index]), float(time[index]))
+    figures["v2_peak"] = peak(time, v2)
     figures["points"] = len(time)
 
     # Means of a run that left no figures, over the same window as measure.spice
@@ -348,7 +407,11 @@ def stress(run_folder):
     window = time >= start
     span = np.diff(time[window])
     figures["vpeak_mean"] = float(np.sum(v2[window][1:] * span) / np.sum(span) * np.pi / 2)
-    figures["vout_mean"] = float(np.sum(vout[window][1:] * span) / np.sum(span))
+    try:
+        vout = voltage(waves, VOUT)
+        figures["vout_mean"] = float(np.sum(vout[window][1:] * span) / np.sum(span))
+    except KeyError:
+        pass
     return worst, figures, sorted(missing)
 
 
@@ -380,7 +443,8 @@ def analyse(build):
             operating["end_us"] = figures["end_us"]
             operating.setdefault("points", figures["points"])
             operating.setdefault("vpeak", figures["vpeak_mean"])
-            operating.setdefault("vout_v", figures["vout_mean"])
+            if "vout_mean" in figures:
+                operating.setdefault("vout_v", figures["vout_mean"])
             results.append({"bench": bench, "condition": condition, "corner": corner,
                             "folder": folder, "worst": worst, "figures": figures,
                             "missing": missing, "operating": operating, "notes": notes})
@@ -395,6 +459,30 @@ def breaks(results):
                 if pair in entry and entry[pair][0] > RATINGS[entry["kind"]][pair]:
                     rows.append((result, name, entry, pair))
     return rows
+
+
+def limit_rows(result):
+    """Return the output and supply figures of a run as (name, value, rating)."""
+    figures = result["figures"]
+    rows = [("max(V(vout), V(lx)) - V(vss)", figures.get("output_peak"), OUTPUT_RATING)]
+    for high, low in SUPPLY_PAIRS:
+        rows.append(("V(%s) - V(%s)" % (high, low), figures.get("%s_over_%s" % (high, low)), LOW_VOLTAGE))
+    return rows
+
+
+def limit_breaks(results):
+    """Return the output and supply figures above their ratings, and those that are missing."""
+    rows = []
+    for result in results:
+        for name, value, rating in limit_rows(result):
+            if value is None or value[0] > rating:
+                rows.append((result, name, value, rating))
+    return rows
+
+
+def rated(value, rating):
+    mark = " **over**" if value and value[0] > rating else ""
+    return fmt(value) + mark
 
 
 def label(result):
@@ -432,12 +520,24 @@ def markdown(results, command):
     out.append("")
     out.append("The stress runs simulate the whole rectifier as the row benches do, with the drawn core "
                "from its extraction, and keep the voltage of every MOSFET terminal. The worst absolute "
-               "voltage of each terminal pair over a run is compared with the kit's rating: 1.98 V on "
-               "every pair of a 1.8 V device, and 5.5 V from gate to source or drain and 10.5 V from "
-               "drain to source (and from the body to either) for a g5v0d10v5 device. The body pairs are "
-               "given only where the body is not tied to that terminal. vout must stay at or below "
-               "%.1f V. Device names are those of the schematic below the rectifier instance, and "
-               "the fingers of an extracted device count as one." % VOUT_RATING)
+               "voltage of each terminal pair over a run is compared with its rating. A 1.8 V device "
+               "is held to %.2f V on every pair. A g5v0d10v5 device is held to the ranges in which the "
+               "kit's models are valid (SKY130 PDK documentation, Device Details, sections 5.0V/10.5V "
+               "NMOS FET and 5.0V/10.5V PMOS FET): %.1f V from gate to source, %.1f V from gate to "
+               "drain and from drain to source, %.1f V from body to source and %.1f V from body to "
+               "drain. The source is taken at each instant as the channel terminal at the lower "
+               "voltage for an NMOS and at the higher for a PMOS, so the gate-drain voltage of an off "
+               "device may reach its VDS. The body pairs are given only where the body is not tied to "
+               "a channel terminal. Device names are those of the schematic below the rectifier "
+               "instance, and the fingers of an extracted device count as one." % (
+                   LOW_VOLTAGE, HIGH_VOLTAGE["gs"], HIGH_VOLTAGE["gd"], HIGH_VOLTAGE["bs"],
+                   HIGH_VOLTAGE["bd"]))
+    out.append("")
+    out.append("The higher of vout and lx must stay at or below %.1f V against vss, which counts lx's "
+               "overshoot against the gate-source limit of MP and the vout-domain devices. %s must "
+               "each stay at or below %.2f V, because 1.8 V devices sit across them." % (
+                   OUTPUT_RATING, ", ".join("V(%s) - V(%s)" % pair for pair in SUPPLY_PAIRS),
+                   LOW_VOLTAGE))
     out.append("")
     out.append("You regenerate this file with `make stress`, which runs the benches of "
                "benches/stress/stress.toml at every corner into build/stress and then `%s`. "
@@ -448,10 +548,13 @@ def markdown(results, command):
     out.append("Duty, VPEAK (pi/2 times the mean of |V2|) and VOUT are the means over the final 20 us "
                "of a run, or over its second half where it stopped early. A stress run needs no trim to "
                "hold, only a run that got through, and a run that stops gives its worst voltages up "
-               "to the time that it reached.")
+               "to the time that it reached. vrect_min_v (the lowest of vrect, ac_p and ac_n against "
+               "vss) and il_min_ma (the most negative current in L) are printed by the deck over the "
+               "whole run.")
     out.append("")
-    out.append("| Run | Corner | Condition | Time points | Reached | Duty | VPEAK | VOUT | Largest \\|V2\\| | Notes |")
-    out.append("|---|---|---|---|---|---|---|---|---|---|")
+    out.append("| Run | Corner | Condition | Time points | Reached | Duty | VPEAK | VOUT | Largest \\|V2\\| "
+               "| vrect_min_v | il_min_ma | Notes |")
+    out.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for result in results:
         operating = result["operating"]
         notes = [note for note in result["notes"] if "no figure printed" not in note]
@@ -460,11 +563,11 @@ def markdown(results, command):
         def value(key, form="%.3f", unit=""):
             return form % operating[key] + unit if key in operating else "n/a"
 
-        out.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
+        out.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
             result["bench"], result["corner"], result["condition"], value("points", "%d"),
             value("end_us", "%.1f", " us"), value("duty"), value("vpeak", unit=" V"),
-            value("vout_v", unit=" V"),
-            fmt(result["figures"]["v2_peak"]), notes))
+            value("vout_v", unit=" V"), fmt(result["figures"]["v2_peak"]),
+            value("vrect_min_v", unit=" V"), value("il_min_ma", "%.1f", " mA"), notes))
     out.append("")
     out.append("## Worst voltage of each device kind")
     out.append("")
@@ -500,28 +603,34 @@ def markdown(results, command):
                "to 60 ns after each such edge, over the whole run or from 30 us, where vout runs free "
                "of the testbench's hold.")
     out.append("")
-    out.append("| Run | Largest vout | lx above vout | lx below vss | lx above well | at MP turn-off "
-               "| at MP turn-off from 30 us | at MN turn-off |")
-    out.append("|---|---|---|---|---|---|---|---|")
+    out.append("| Run | Largest vout | max(V(vout), V(lx)) - V(vss) (max %.1f V) | lx above vout "
+               "| lx below vss | lx above well | at MP turn-off | at MP turn-off from 30 us "
+               "| at MN turn-off |" % OUTPUT_RATING)
+    out.append("|---|---|---|---|---|---|---|---|---|")
     for result in results:
         figures = result["figures"]
-        out.append("| %s | %s | %s | %s | %s | %s | %s | %s |" % (
-            label(result), fmt(figures["vout_max"]), fmt(figures["lx_above_vout"]),
-            fmt(figures["lx_below_vss"]), fmt(figures["lx_above_well"]),
-            fmt(figures["lx_above_well_mp_off"]), fmt(figures["lx_above_well_mp_off_free"]),
-            fmt(figures["lx_above_well_mn_off"])))
+        cells = [fmt(figures.get("vout_max")), rated(figures.get("output_peak"), OUTPUT_RATING)]
+        cells += [fmt(figures.get(key)) for key in (
+            "lx_above_vout", "lx_below_vss", "lx_above_well", "lx_above_well_mp_off",
+            "lx_above_well_mp_off_free", "lx_above_well_mn_off")]
+        out.append("| %s | %s |" % (label(result), " | ".join(cells)))
     out.append("")
     out.append("## Supply on the die")
     out.append("")
-    out.append("vdd and vdrv are decoupled on the board, and vss reaches the board through its bond wire, so "
-               "the switch currents move vss against both supplies.")
+    out.append("vdd, vdrv, vss and pgnd each reach the board through their own bond wire, so the switch "
+               "currents move both grounds against the supplies and against each other.")
     out.append("")
-    out.append("| Run | Largest V(vdd) - V(vss) | vss lowest | vss highest |")
-    out.append("|---|---|---|---|")
+    out.append("| Run | " + " | ".join("V(%s) - V(%s) (max %.2f V)" % (high, low, LOW_VOLTAGE)
+                                       for high, low in SUPPLY_PAIRS)
+               + " | vss lowest | vss highest | pgnd lowest | pgnd highest |")
+    out.append("|---" * (len(SUPPLY_PAIRS) + 5) + "|")
     for result in results:
         figures = result["figures"]
-        out.append("| %s | %s | -%s | %s |" % (
-            label(result), fmt(figures["vdd_over_vss"]), fmt(figures["vss_low"]), fmt(figures["vss_high"])))
+        cells = [rated(figures.get("%s_over_%s" % pair), LOW_VOLTAGE) for pair in SUPPLY_PAIRS]
+        for ground in (VSS, PGND):
+            cells.append(fmt(figures.get(ground + "_low")))
+            cells.append(fmt(figures.get(ground + "_high")))
+        out.append("| %s | %s |" % (label(result), " | ".join(cells)))
     out.append("")
     out.append("## Synchronizer hold switch S1")
     out.append("")
@@ -539,9 +648,10 @@ def markdown(results, command):
     out.append("## Ratings broken")
     out.append("")
     rows = breaks(results)
-    if not rows:
-        out.append("No device exceeds its rating in these runs.")
-    else:
+    limits = limit_breaks(results)
+    if not rows and not limits:
+        out.append("No device, output or supply exceeds its rating in these runs.")
+    if rows:
         out.append("Each row is one device in one run. It lists every terminal pair above its rating with "
                    "its worst voltage, the time of the worst of them, and the longest time that any of "
                    "them spends above the rating over the run.")
@@ -559,11 +669,16 @@ def markdown(results, command):
             listed = ", ".join("%s %.2f V" % (pair.upper(), entry[pair][0]) for pair in pairs)
             out.append("| %s | %s | %s | %s | %.3f us | %.1f ns |" % (
                 run, name, entry["kind"], listed, entry[worst][1] * 1e6, above * 1e9))
-    for result in results:
-        value = result["figures"]["vout_max"][0]
-        if value > VOUT_RATING:
-            out.append("")
-            out.append("vout reaches %.2f V in %s, above its %.1f V rating." % (value, label(result), VOUT_RATING))
+    if limits:
+        out.append("")
+        out.append("Each row is an output or supply figure above its rating, or one that a run could not "
+                   "give because its nets were not saved.")
+        out.append("")
+        out.append("| Run | Figure | Worst | Rating |")
+        out.append("|---|---|---|---|")
+        for result, name, value, rating in limits:
+            out.append("| %s | %s | %s | %.2f V |" % (
+                label(result), name, fmt(value) if value else "not saved", rating))
     out.append("")
     out += device_table(results)
     return "\n".join(out)
@@ -624,7 +739,10 @@ def main():
         with open(arguments.markdown, "w") as stream:
             stream.write(markdown(results, command))
         log("wrote " + arguments.markdown)
-    return 1 if breaks(results) else 0
+    missing = [result for result in results if result["missing"]]
+    for result in missing:
+        log("%s: %d nets were not saved" % (label(result), len(result["missing"])))
+    return 1 if breaks(results) or limit_breaks(results) or missing else 0
 
 
 if __name__ == "__main__":

@@ -34,8 +34,12 @@ def pulses(time, starts, widths, high=1.8):
     return signal
 
 
-def board(time, widths, il_low, lx_low, mp_stop):
-    """Return the waves of a run with MN pulses of the given widths after 1 us."""
+def board(time, widths, il_low, lx_low, mp_stop, vrect_low=None, ac_n_low=None, vss_level=0.0):
+    """Return the waves of a run with MN pulses of the given widths after 1 us.
+
+    vrect dips to vrect_low at 8.1 us and ac_n to ac_n_low at 8.5 us where they are given,
+    against a vss held at vss_level.
+    """
     period = 2e-6
     v2 = 2.5 * np.sin(2 * np.pi * time / period)
     starts = [1e-6 + k * 1e-6 for k in range(len(widths))]
@@ -46,8 +50,16 @@ def board(time, widths, il_low, lx_low, mp_stop):
     lx[np.argmin(np.abs(time - 7.5e-6))] = lx_low
     gate_mp = np.where(time < mp_stop, 0.0, 2.5)
     edges = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * time / period)) * (time < 5e-6)
+    ac_p = 1.3 + v2 / 2
+    ac_n = 1.3 - v2 / 2
+    if ac_n_low is not None:
+        ac_n[np.argmin(np.abs(time - 8.5e-6))] = ac_n_low
+    vrect = np.abs(v2) + 0.1
+    if vrect_low is not None:
+        vrect[np.argmin(np.abs(time - 8.1e-6))] = vrect_low
     waves = {
-        "time": time, "v(ac_p)": v2 / 2, "v(ac_n)": -v2 / 2, "v(lx)": lx,
+        "time": time, "v(ac_p)": ac_p, "v(ac_n)": ac_n, "v(lx)": lx,
+        "v(vrect)": vrect, "v(vss)": np.full_like(time, vss_level),
         "v(xdut.vout_int)": vout, "v(vdd)": np.full_like(time, 1.8),
         "v(xdut.xswitches.well)": np.full_like(time, 2.5),
         "v(xdut.gn)": pulses(time, starts, widths), "v(xdut.gp)": gate_mp,
@@ -88,7 +100,7 @@ def main():
     expect("lowest lx after the loss", figures["lx_min_v"][0], -0.42, 1e-6)
     expect("substrate current out of the collectors", figures["substrate_mean_ua"], 3.0, 0.01)
     expect("largest abs(V2)", figures["v2_max_v"][0], 2.5, 0.001)
-    expect("largest ac_p", figures["ac_p_max_v"][0], 1.25, 0.001)
+    expect("largest ac_p", figures["ac_p_max_v"][0], 2.55, 0.001)
     result = dict((c[0], c[3]) for c in checks)
     expect_true("lx at -0.42 V fails", not result["min V(lx) after the loss"])
     expect("last edge", figures["last_edge_us"], 4.0, 0.01)
@@ -98,6 +110,26 @@ def main():
     figures, checks = protect.measure("link_loss", waves, 4e-6)
     expect_true("MP on until 6.5 us fails", not dict((c[0], c[3]) for c in checks)[
         "MP off within two half periods of the last edge"])
+
+    # Lowest junction against vss, vrect and ac_n lowest in turn
+    name = "min of V(vrect), V(ac_p), V(ac_n) against V(vss)"
+    waves = board(time, [400e-9] * 10, -0.035, 0.5, 5.8e-6, vrect_low=-0.25, ac_n_low=-0.1, vss_level=0.1)
+    figures, checks = protect.measure("link_loss", waves, 4e-6)
+    expect("vrect lowest against vss", figures["vrect_min_v"][0], -0.35, 1e-9)
+    expect("time of the lowest vrect", figures["vrect_min_v"][1], 8.1e-6, 1e-9)
+    expect_true("vrect at -0.35 V against vss fails", not dict((c[0], c[3]) for c in checks)[name])
+    waves = board(time, [400e-9] * 10, -0.035, 0.5, 5.8e-6, vrect_low=-0.1, ac_n_low=-0.25, vss_level=-0.1)
+    figures, checks = protect.measure("link_loss", waves, 4e-6)
+    expect("ac_n lowest against vss", figures["vrect_min_v"][0], -0.15, 1e-9)
+    expect("time of the lowest ac_n", figures["vrect_min_v"][1], 8.5e-6, 1e-9)
+    expect_true("ac_n at -0.15 V against vss passes", dict((c[0], c[3]) for c in checks)[name])
+    waves = board(time, [400e-9] * 10, -0.035, 0.5, 5.8e-6)
+    del waves["v(vss)"]
+    try:
+        protect.measure("link_loss", waves, 4e-6)
+        expect_true("a run without vss is refused", False)
+    except KeyError:
+        expect_true("a run without vss is refused", True)
 
     # Edges that go on to the end of the run
     waves = board(time, [400e-9] * 10, -0.035, 0.5, 5.8e-6)
