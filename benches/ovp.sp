@@ -14,7 +14,7 @@ Rref refsrc vref 1k
 Cref vref 0 1n
 
 * vout up through the trip and down through the release at 30 mV/us
-Vout outsrc 0 pwl(0 0 5u 4.4 10u 4.4 30u 5.0 35u 5.0 55u 4.4 60u 4.4)
+Vout outsrc 0 pwl(0 0 5u 4.8 10u 4.8 30u 5.4 35u 5.4 55u 4.8 60u 4.8)
 Rout outsrc vout 10
 Vsense_out vout vout_ovp 0
 
@@ -30,7 +30,7 @@ Cload enable 0 10f
 
 .control
 set num_threads=1
-echo "ovp: vout from 4.4 to 5.0 V and back"
+echo "ovp: vout from 4.8 to 5.4 V and back"
 tran 2n 60u
 
 .endc

@@ -26,7 +26,7 @@ meas tran enable_on find v(enable) at=9u
 let enable_follows = (enable_before lt 0.1 * vdd_level) * (enable_on gt 0.9 * vdd_level)
 echo "enable_follows = $&enable_follows"
 
-* Currents at vout = 4.4 V, below the trip
+* Currents at vout = 4.8 V, below the release
 meas tran ivdd avg i(vsense_vdd) from=8u to=10u
 meas tran ivout avg i(vsense_out) from=8u to=10u
 let iq_ua = ivdd * 1e6

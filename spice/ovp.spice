@@ -1,12 +1,14 @@
 * Output over-voltage protection
 .subckt ovp vout pwm_en vref vdd vbp enable vss
 
-* Divide vout by 12 onto tap
-* 24 equal segments of 83 kohm, two below the tap, so the ratio holds at every corner and
-* vout carries 2.4 uA at 4.8 V. res_high_po stands the full vout across its body.
+* Divide vout onto tap
+* Two segments of 85 kohm below the tap and 23 above it set the ratio, so it holds at every
+* corner. A 0.32 segment on top and a 0.37 segment next to the tap place the trip at 5.15 V and
+* the release at 5.06 V, above the VOUT of D = 0.60 at RL = 150 ohm and its ripple. vout carries
+* 2.1 uA at 4.8 V. res_high_po stands the full vout across its body.
 XRL1 tap low1 vss sky130_fd_pr__res_high_po w=0.5 l=130
 XRL2 low1 vss vss sky130_fd_pr__res_high_po w=0.5 l=130
-XRH1 hyst tap vss sky130_fd_pr__res_high_po w=0.5 l=130
+XRH1 hyst tap vss sky130_fd_pr__res_high_po w=0.5 l=47.4
 XRH2 high2 hyst vss sky130_fd_pr__res_high_po w=0.5 l=130
 XRH3 high3 high2 vss sky130_fd_pr__res_high_po w=0.5 l=130
 XRH4 high4 high3 vss sky130_fd_pr__res_high_po w=0.5 l=130
@@ -27,15 +29,18 @@ XRH18 high18 high17 vss sky130_fd_pr__res_high_po w=0.5 l=130
 XRH19 high19 high18 vss sky130_fd_pr__res_high_po w=0.5 l=130
 XRH20 high20 high19 vss sky130_fd_pr__res_high_po w=0.5 l=130
 XRH21 high21 high20 vss sky130_fd_pr__res_high_po w=0.5 l=130
-XRH22 vout high21 vss sky130_fd_pr__res_high_po w=0.5 l=130
+XRH22 high22 high21 vss sky130_fd_pr__res_high_po w=0.5 l=130
+XRH23 high23 high22 vss sky130_fd_pr__res_high_po w=0.5 l=130
+XRH24 high24 high23 vss sky130_fd_pr__res_high_po w=0.5 l=130
+XRT vout high24 vss sky130_fd_pr__res_high_po w=0.5 l=40.9
 
-* Move the trip down to 4.6 V while tripped
-* Shorting the segment above the tap leaves 21 segments over two, so the tap stays above
-* half vref until vout falls to 4.6 V. About 3 kohm on against 83 kohm.
+* Move the trip down to the release while tripped
+* Shorting the segment next to the tap takes 0.37 of 25.7 segments out of the divider, about
+* 0.09 V at vout. About 3 kohm on against its 32 kohm.
 XHS hyst ovp tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Filter the tap
-* 1 pF on the 150 kohm of the divider keeps the switching spikes of vout off the comparator.
+* 1 pF on the 160 kohm of the divider keeps the switching spikes of vout off the comparator.
 XCT tap vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Halve vref

@@ -1,7 +1,7 @@
 * No trip for the ovp measures
 
 * vout as in the ovp bench, enable never falling
-Vout vout 0 pwl(0 0 5u 4.4 10u 4.4 30u 5.0 35u 5.0 55u 4.4 60u 4.4)
+Vout vout 0 pwl(0 0 5u 4.8 10u 4.8 30u 5.4 35u 5.4 55u 4.8 60u 4.8)
 Venable enable 0 pwl(0 0 3u 0 3.001u 1.8)
 Vdd vdd 0 1.8
 
@@ -9,7 +9,7 @@ Vdd vdd 0 1.8
 Vsense_vdd vdd vdd_load 0
 Rvdd vdd_load 0 600k
 Vsense_out vout vout_load 0
-Rout vout_load 0 2.2meg
+Rout vout_load 0 2.4meg
 
 .control
 tran 10n 60u
