@@ -15,8 +15,9 @@ PAIRS = ["gs", "gd", "ds", "bs", "bd"]
 # A 1.8 V device is held to 1.98 V on every pair. A g5v0d10v5 device is held to the ranges in
 # which the kit's models are valid (SKY130 PDK documentation, Device Details, sections
 # "5.0V/10.5V NMOS FET" and "5.0V/10.5V PMOS FET", operating voltages where SPICE models are
-# valid): VGS 0 to 5.5 V, VDS 0 to 11.0 V and VBS 0 to 5.5 V. The gate-drain voltage of an off
-# device can reach its VDS, and so can the body-drain voltage with the body at the source.
+# valid): a VGS of 0 to 5.5 V, a VDS of 0 to 11.0 V and a VBS of 0 to 5.5 V, each in the sense
+# of the device's kind. The gate-drain voltage of an off device can reach its VDS, and so can the
+# body-drain voltage with the body at the source.
 LOW_VOLTAGE = 1.98
 HIGH_VOLTAGE = {"gs": 5.5, "gd": 11.0, "ds": 11.0, "bs": 5.5, "bd": 11.0}
 RATINGS = {
