@@ -61,21 +61,51 @@ XSNN gnn gnp vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20
 XDNP gnp vdd vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDNN gnn vdd vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Freewheel path from vss to vrect
-* At a zero crossing of V2 neither pair can carry the load current, and vrect would fall until
-* the well junctions conduct. A 4000 um device biased at vcn carries the bench's 10 mA with vrect
-* about 0.3 V below vss. With 2000 um vrect fell to -0.38 V at ff_hot, and the PNPs carried
-* 50 uA into the substrate.
-XMF vrect vfw pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.8 nf=20 ad=290 as=290 pd=1012 ps=1112 m=4
+* Freewheel path from pgnd to vrect
+* At a V2 crossing with current in L neither pair can carry it, and vrect would fall until
+* the well junctions conduct. XMF is switched fully on while vrect is below pgnd and carries
+* 60 mA with vrect about 60 mV below pgnd. The first cut held its gate at vcn, and it conducted
+* 60 mA only with vrect at -0.46 V (tt).
+XMF vrect fw_gate pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=4
 
-* Freewheel gate filter
-* The gate takes vcn through about 2 Mohm and holds it on 40 pF, so the swing of vrect through
-* the gate-drain capacitance stays off vcn without a cascode. A cascode at vdd left a node between
-* two 2000 um devices that stalled the whole-circuit transient at zero crossings, with the time
-* step falling below 1e-18 s. On average vfw sits 40 to 70 mV above vcn, because the gate-drain
-* capacitance rectifies the swing of vrect.
-XRFW vcn vfw vss sky130_fd_pr__res_high_po w=0.35 l=2000
-XCFW vfw vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+* Comparator bias from vdrv
+* The comparator and the gate drive are referenced to pgnd, so they run from vdrv. Every device
+* between vdrv and pgnd is g5v0d10v5, because vdrv - pgnd rings up to 2.00 V at ff_hot.
+XMCB fw_bias vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCD fw_bias fw_bias vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMCR fw_ref fw_bias vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMCL fw_sense fw_bias vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=41.16 ps=41.16
+
+* Common-gate comparator
+* XMCS compares vrect with pgnd through the gate-source voltage of the reference XMCG, at about
+* 1.5 times the reference's current density, so that the freewheel turns off a few mV below
+* pgnd before the decision delay. With the trip 20 mV below pgnd the freewheel chattered at a
+* 10 mA crossing, because 4000 um fully on holds vrect above that trip. fw_sense swings down
+* to vrect, so every device on it is g5v0d10v5.
+XMCG fw_ref fw_ref pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCS fw_sense fw_ref vrect vss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=0.5 nf=2 ad=6.38 as=6.38 pd=23.16 ps=23.16
+XCREF fw_ref pgnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Hysteresis
+* While the freewheel is off, 20 uA more hold fw_sense up, so it turns on with vrect further
+* below pgnd than it turns off. The same current speeds up the turn-off, because the
+* g5v0d10v5 inverter on fw_sense has both devices near threshold at ss_cold and took 8 ns to
+* move without it.
+XMCM fw_hold fw_bias vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+XMCH fw_sense fw_n1 fw_hold vdrv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Drive the freewheel gate
+* Five stages with a taper of about three. With three stages the turn-off took 6 ns at ss_cold.
+XMI1N fw_n1 fw_sense pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMI1P fw_n1 fw_sense vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMI2N fw_n2 fw_n1 pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMI2P fw_n2 fw_n1 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMI3N fw_n3 fw_n2 pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMI3P fw_n3 fw_n2 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XMI4N fw_n4 fw_n3 pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XMI4P fw_n4 fw_n3 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 nf=3 ad=43.5 as=43.5 pd=151.7 ps=151.7
+XMI5N fw_gate fw_n4 pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 nf=3 ad=43.5 as=43.5 pd=151.7 ps=151.7
+XMI5P fw_gate fw_n4 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=10 ad=145 as=145 pd=505.8 ps=505.8
 
 * Refresh the high-side gates
 * Each switch is driven by the other high-side gate, which is about 1 V below vss while this
