@@ -250,6 +250,44 @@ more low-side width, not simulated yet.
 loop drains about 40% less charge a cycle, and the bridge needs about 20 cycles to settle at ss
 devices with low passives, against 6 at ss_cold (crossing runs). Open.
 
+## Bridge crossing path
+
+The freewheel device XMF (4000 um of g5v0d10v5 from vrect to pgnd) is switched fully on by a
+common-gate comparator referenced to pgnd while vrect is below pgnd, and off once the bridge
+takes the current back. The comparator and its five-stage gate drive run from vdrv. Figures
+below are from the bridge bench's third case, which draws a constant 60 mA from vrect through
+its bond wire, unless said otherwise.
+
+**Freewheel biased at vcn conducted too late.** With its gate filtered from vcn, XMF carried a
+constant 60 mA only with vrect at -0.46 V (tt), and the run stopped at the first crossing with
+the time step at 2.5e-22 s at pgnd. Fix: the comparator drives the gate to vdrv, and vrect sits
+about 60 mV below pgnd at 60 mA.
+
+**Turn-off lagged the current.** The first comparator (3.5 times the reference's width at 4
+times its current, three 1.8 V inverters) tripped 7 mV below pgnd in a DC sweep, but its sense
+node lagged the slow rise of vrect at the end of a crossing by about 20 mV, and 28 mA flowed back
+into pgnd at tt. Fix: a higher comparator current, shorter devices on the sense node, and a trip
+set against the measured delay.
+
+**1.8 V drive above its rating.** With vdrv fed through 0.5 ohm and its bond wire, vdrv - pgnd
+rang up to 2.00 V at ff_hot each time the freewheel gate was charged. Fix: every device between
+vdrv and pgnd is g5v0d10v5. Note that MN's driver sits on the same supply.
+
+**Slow g5v0d10v5 inverter at ss_cold.** At 1.62 V both devices of the first inverter are near
+threshold around its trip, and on the slow input at the end of a crossing it took 8 to 10 ns to
+move, so 13 to 23 mA flowed back at ss_cold. Fix: 20 uA of positive feedback onto the sense
+node while the freewheel is off, and five stages with a taper of about three in place of three.
+
+**Chatter at a light crossing current.** With the turn-off trip about 20 mV below pgnd, the
+bench's first case (10 mA at the crossing, 1 nF on vrect) turned the freewheel on 12 times a
+crossing at tt, because 4000 um fully on holds vrect at about -10 mV, above the trip. vdrv then
+drew 98 to 128 uA. Fix: the trip sits a few mV below pgnd, and each crossing has one turn-on at
+every corner. The cost is reverse current at the end of each crossing (see below).
+
+**Reverse current at the end of a crossing.** The turn-off still comes after the current has
+reversed: 15 mA peak and 44 pC a crossing at tt, 21 mA and 92 pC at ss_cold, 14 mA and 34 pC at
+ff_hot. Open: a faster decision on the slowly rising sense node.
+
 ## Open at the corners
 
 **No PWM at ss_cold.** In d40_rl50 at ss_cold, MN's duty read 0 and VOUT fell to 1.1 V. The
