@@ -84,7 +84,7 @@ set passive_shoot_worst = 0
 * At 0.3 and 0.6 V, below MP's threshold (passive start-up), MP's channel cannot be turned on,
 * so only MN's edges, the shoot-through current and vhi are judged there. The points from
 * 1.2 V up give the non-overlap figures, and every one of them must show both edges.
-foreach voutheld 0.3 0.6 1.2 1.6 1.8 2.0 2.55 3.6 4.8
+foreach voutheld 0.3 0.6 1.2 1.6 1.8 2.0 2.55 3.6 4.8 5.15
   alterparam voutheld = $voutheld
   reset
 

@@ -18,6 +18,19 @@
 .param vcharge=2.0
 .param vlow={max(voutheld - slope * lboost, 0)}
 
+* Passive-mode case
+* With passive=1, pwm stays low, the inductor path is opened, vout is released onto a small CL
+* from 0 V and lx is driven through 50 ohm by a rectified sine of vpassive every microsecond,
+* as in a half period of V2. Its current falls through zero and would reverse at the end of
+* each half period if MP stayed on.
+.param passive=0
+.param vpassive=3.5
+.param pwmhigh={vdd * (1 - passive)}
+.param rrect={0.05 + passive * 1e9}
+.param rhold={0.05 + passive * 1meg}
+.param rpassive={50 + (1 - passive) * 1e9}
+.param cload={1u - passive * 0.9u}
+
 * Supplies and bias
 Vsupply supply 0 {vdd}
 Rvdd supply vdd 1
@@ -29,21 +42,26 @@ Xbias vbn vbp vdd 0 bias
 
 * Two MN pulses
 * The second shows that the next pwm edge clears the comparator's latch.
-Vpwm pwmsrc 0 pwl(0 {vdd} 410n {vdd} 411n 0 1.5u 0 1.501u {vdd} 1.9u {vdd} 1.901u 0)
+Vpwm pwmsrc 0 pwl(0 {pwmhigh} 410n {pwmhigh} 411n 0 1.5u 0 1.501u {pwmhigh} 1.9u {pwmhigh} 1.901u 0)
 Rpwm pwmsrc pwm 100
 
 * Boost stage
 Vrect rectsrc 0 pwl(0 0 20n {vcharge} 410n {vcharge} 415n {vlow} 1.5u {vlow} 1.505u {vcharge} 1.9u {vcharge} 1.905u {vlow})
-Rrect rectsrc rect 0.05
+Rrect rectsrc rect {rrect}
 Lboost rect lxl {lboost}
 Rdcr lxl lx 0.1
-Xswitches lx vout gn gp 0 0 switches
+Vmp mpout vout 0
+Xswitches lx mpout gn gp 0 0 switches
 Xdrive pwm vdd vdrv vout lx vhi gn gp vbn 0 0 drive
 
 * Hold vout
 Vhold holdsrc 0 {voutheld}
-Rhold holdsrc vout 0.05
-Cload vout 0 1u
+Rhold holdsrc vout {rhold}
+Cload vout 0 {cload}
+
+* Rectified sine into lx
+Bpassive passivesrc 0 v={passive * vpassive * abs(sin(3.14159265 * time / 1u))}
+Rpassive passivesrc lx {rpassive}
 
 * Threshold replica of MP
 Vthsource thsource 0 2.5
@@ -62,8 +80,9 @@ set turn_offs_worst = 0
 set missing = 0
 
 * Run each vout at a slow and a fast slope of IL
-* At 2.0 V the fast slope is limited to vout / L, because vrect can't go below 0.
-foreach voutheld 2.0 3.6 4.8
+* Below about 2.8 V the fast slope is limited to vout / L, because vrect can't go below 0. At
+* 0.3 and 1.0 V MP's gate drive is counted from lx, its source while it conducts forward.
+foreach voutheld 0.3 1.0 2.0 3.6 4.8
   foreach slope 0.3e6 1.0e6
     alterparam voutheld = $voutheld
     alterparam slope = $slope
@@ -79,7 +98,8 @@ foreach voutheld 2.0 3.6 4.8
     * Each measure is cleared first, because a failed one keeps its last value.
     let tend = time[length(time)-1]
     let vth_mp_v = v(thsource)[0] - v(thp)[0]
-    let mp_drive = v(vout) - v(gp) - vth_mp_v
+    let mp_source = (v(lx) gt v(vout)) * v(lx) + (v(lx) le v(vout)) * v(vout)
+    let mp_drive = mp_source - v(gp) - vth_mp_v
     let half = v(vdd)[0] / 2
     let il = i(lboost)
     let t_mp_on = 0
@@ -141,6 +161,58 @@ foreach voutheld 2.0 3.6 4.8
   end
 end
 
+* Run a pulse that leaves almost no forward current
+* 10 mV on L for 400 ns leaves under 1 mA, and with vrect at 1.0 V lx rings to about 2 V, below
+* the held 2.5 V, so MP must stay off until the second pulse.
+alterparam voutheld = 2.5
+alterparam slope = 0.32e6
+alterparam vcharge = 0.01
+reset
+delete all
+save v(gp) v(vout) v(lx) v(thp) v(thsource) i(lboost)
+stop after 40000
+tran 0.05n 1.5u 0 0.2n
+let vth_mp_v = v(thsource)[0] - v(thp)[0]
+let mp_source = (v(lx) gt v(vout)) * v(lx) + (v(lx) le v(vout)) * v(vout)
+let window = (time gt 411n)
+let empty_mp_on = vecmax((mp_source - v(gp) - vth_mp_v gt 0) * window)
+let empty_il_ma = vecmax(i(lboost) * window) * 1e3
+let empty_lx_v = vecmax(v(lx) * window)
+echo "empty pulse: IL at most $&empty_il_ma mA after MN off, lx up to $&empty_lx_v V, MP on $&empty_mp_on"
+set empty_on = "$&empty_mp_on"
+
+* Run passive mode from vout = 0
+* Eight half sines charge 0.1 uF from 0 V. MP's current is taken at its vout pin, and the
+* source's current through Rpassive.
+alterparam vcharge = 2.0
+alterparam voutheld = 0
+alterparam passive = 1
+reset
+delete all
+save v(gp) v(vout) v(lx) v(xswitches.well) v(thp) v(thsource) i(vmp) v(passivesrc)
+stop after 80000
+tran 0.05n 8u 0 0.5n
+let ptend = time[length(time)-1]
+let vth_mp_v = v(thsource)[0] - v(thp)[0]
+let mp_source = (v(lx) gt v(vout)) * v(lx) + (v(lx) le v(vout)) * v(vout)
+let mp_on = mp_source - v(gp) - vth_mp_v gt 0
+let passive_vout_v = v(vout)[length(time)-1]
+let passive_reverse_ma = -vecmin(i(vmp) * mp_on) * 1e3
+let passive_lx_over_well_v = vecmax(v(lx) - v(xswitches.well))
+let passive_current = (v(passivesrc) - v(lx)) / 50
+meas tran passive_charge integ i(vmp) from=0 to=$&ptend
+meas tran passive_source integ passive_current from=0 to=$&ptend
+let passive_share_pct = passive_charge / passive_source * 100
+let passive_source_min_ma = vecmin(passive_current) * 1e3
+let ppoints = length(time)
+let passive_turn_ons = mean((1 - mp_on[0,ppoints-2]) * mp_on[1,ppoints-1]) * (ppoints - 1)
+echo "passive: vout $&passive_vout_v V after 8 half periods, $&passive_share_pct % of the charge through MP, $&passive_turn_ons MP turn-ons"
+echo "passive: lowest current from the source $&passive_source_min_ma mA, peak reverse current through MP $&passive_reverse_ma mA"
+if ptend < 7.999u
+  echo "passive: the run stopped at its point budget"
+  set missing = 1
+end
+
 * Print the figures over every vout and slope
 if $missing = 0
   echo "reverse_delay_ns = $delay_worst"
@@ -148,6 +220,11 @@ if $missing = 0
   echo "reverse_peak_ma = $reverse_worst"
   echo "il_at_turn_off_max_ma = $early_worst"
   echo "mp_turn_offs_max = $turn_offs_worst"
+  echo "empty_pulse_mp_on = $empty_on"
+  echo "passive_vout_v = $&passive_vout_v"
+  echo "passive_share_pct = $&passive_share_pct"
+  echo "passive_reverse_ma = $&passive_reverse_ma"
+  echo "passive_lx_over_well_v = $&passive_lx_over_well_v"
 else
   echo "note: a run stopped short or MP did not turn on again, so no figure is printed"
 end

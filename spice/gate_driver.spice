@@ -3,8 +3,10 @@
 
 * MN chain from vdrv
 * taper of 4 up to a last stage sized for the 17 pF MN gate with 5 ns edges at ss_cold
-XMN1N n1 n_on_b pgnd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1P n1 n_on_b vdrv vdrv sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The first stage takes n_on_b from vss logic with its source on pgnd, which bounces 0.12 to
+* 0.29 V below vss, so it is g5v0d10v5.
+XMN1N n1 n_on_b pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=12.32 ps=12.32
+XMN1P n1 n_on_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2
 XMN2N n2 n1 pgnd vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=4.35 as=4.35 pd=16.2 ps=16.2
 XMN2P n2 n1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=42.4 ps=42.4
 XMN3N gn n2 pgnd vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=63.5 ps=63.5
@@ -48,9 +50,10 @@ XMP4D gp pull_drv vdrv vhi sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=29
 XMP4E gp pull_drv vdrv vhi sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012
 
 * MN gate sense
-* strong pull-down, so mn_off rises only once gn is below MN's threshold
-XSNN mn_off gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSNP mn_off gn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* strong pull-down, so mn_off rises only once gn is below MN's threshold. gn rides on pgnd and
+* is sensed against vss and vdd, so both devices are g5v0d10v5 like MN.
+XSNN mn_off gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNP mn_off gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * MP gate sense
 * The sense device is a small copy of MP, with its source on vout, so it turns off

@@ -166,6 +166,75 @@ from floating at low vout.
 to 5.585 V with vout at 4.8 V, which forward-biased its drain into the well. Fix: its 2 um enable
 device was widened to 24 um, for a peak of 5.23 V.
 
+## MP drive and reverse-current comparator
+
+MP is now started by a level decision and stopped by a zero-current decision, both in
+spice/reverse_comparator.spice. After each MN pulse the comparator's allow latch is set only
+once lx has risen about 0.5 V above vout (forward), and it is cleared when MP conducts with lx
+below vout (stop) or when pwm rises. An arm latch, set by pwm or held by the idle timer in passive
+mode and cleared by stop, lets forward start MP only once after each MN pulse. The deadtime
+block is unchanged: its MP request still waits for pwm low, the MN-off report and allow.
+
+**MP started after every MN pulse.** The allow latch was reset by pwm, so MP turned on after every
+MN pulse and IL reversed through it before the next synchronizer edge. Fix: allow is set by the
+forward decision alone. With 0.01 V on L for 400 ns (under 3.3 mA at MN's turn-off) lx rings to
+2.2 V against the held 2.5 V and MP stays off at the three corners (reverse bench, empty pulse).
+
+**Forward decision too slow to share the non-overlap.** The former forward path had a 30 ns filter
+cap and could not gate MP's turn-on without stretching the MN-off to MP-on interval. Fix: forward
+is a mirror of the sense current at a tenth against the replica's current, with no filter, two
+gates ahead of allow. The deadtime bench reads the same intervals as before (6.77 to 9.43 ns at
+tt), so allow is up before the MN-off report at every vout.
+
+**Comparator decision 26 to 42 ns late.** The sense and replica currents were 10 uA into
+g5v0d10v5 diodes at L = 2, and the zero-current node needed some 20 ns to swing on the slow ramp
+of MP's drop. Fix: 20 uA a branch into 1.8 V diodes and mirrors at L = 0.5, which the sense
+current (1 to 2 mA with lx 1.5 V above vout) holds below about 1.4 V. The first cut with a 2 uA
+floor and XSO 6% narrower tripped 13 mV early and turned MP off at 114 to 161 mA. The trip moves
+by about 3 mV for 3% of XSO's width, and at 3% wider MP chattered and turned off up to 48 ns late.
+XSO is now 1% wider than XRR with a 0.5 uA floor (results below).
+
+**Undefined decisions at low vout.** Below about 1.2 V of vout the reference sink runs out of
+headroom, the gate rests near vss and the replica current collapses. Fix: a 0.5 uA floor on the
+level branch and on decide, so that forward needs some sense current and decide rests low where
+the replica is off. From vout = 0 the sense device still compares lx with the gate near vss, and
+MP, with its gate at vss and its source on lx, carries no reverse current while vout is below its
+threshold.
+
+**Decision nodes beyond the 1.8 V rating.** XDP, XQDN and XQDP saw 2.2 to 2.7 V in the stress
+runs, with decide driven by 1.25 uA from g5v0d10v5 mirrors. decide is now driven by a quarter of
+the 20 uA branch from 1.8 V devices. The stress runs have not been repeated.
+
+**MN chain across the grounds.** The first MN driver stage took n_on_b from vss logic with its
+source on pgnd, and the MN-off report sensed gn against vss and vdd, both as 1.8 V devices.
+Fix: XMN1N, XMN1P, XSNN and XSNP are g5v0d10v5, the report's NMOS being the same type as MN so
+that it trips near MN's threshold. The longest interval at ss_cold grew from 12.51 to 13.23 ns
+(MN off to MP on at vout = 1.2 V), which leaves 1.8 ns to the specification's 15 ns.
+
+| Run (schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| reverse, MP off after IL = 0, vout 2.0 to 4.8 V | -6.4 to 6.1 ns | -1.9 to 9.3 ns | -9.1 to 3.8 ns |
+| reverse, peak reverse current, vout 2.0 to 4.8 V | 4.3 mA | 6.5 mA | 3.2 mA |
+| reverse, IL at MP off, largest forward | 6.96 mA | 6.87 mA | 7.14 mA |
+| reverse, vout 1.0 V, peak reverse current | 9.5 mA | 0 mA | 14.4 mA, 6 turn-offs |
+| reverse, passive from 0 V, vout after 8 half periods | 1.79 V | 1.74 V | 1.83 V |
+| reverse, passive, peak reverse current through MP | 16.9 mA | 4.6 mA | 27.4 mA |
+| deadtime, non-overlap | 6.77 to 9.43 ns | 8.71 to 13.23 ns | 5.90 to 7.85 ns |
+| deadtime, lx over the well | 0.74 V | 0.67 V | 0.67 V |
+
+At 0.3 V of vout MP's channel closes on its own as lx falls below MP's threshold, 31 to 46 ns
+before IL's zero with 7 mA still flowing, and the comparator's allow falls 24 to 28 ns after it.
+
+Open:
+- At vout = 1.0 V the comparator runs on the gate near vss and chatters at ff_hot (six turn-offs,
+  14.4 mA). In passive mode the idle timer keeps the arm latch set, so lx ringing re-arms MP at
+  the end of each half period (10 to 15 turn-ons in 8 half periods, 17 to 27 mA of reverse
+  current at tt and ff_hot).
+- The well switches are unchanged, and lx rises 0.63 to 0.74 V above the well at vout of 1.2 V
+  and below, and 0.25 to 0.41 V above it, against 0.3 V. The switches block has no port for the forward decision, so
+  the well switch can't be driven from it yet.
+- The early trip rests on a 1% width ratio with no mismatch run.
+
 ## Power path
 
 **Floating MP well.** The cross-coupled well switch is off while lx and vout are within a
