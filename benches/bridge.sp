@@ -249,7 +249,8 @@ echo "idrv_ua = $&idrv_ua"
 
 * Measure substrate current under the crossing current
 * Count the current out of both PNP collectors and through both well diodes, positive into
-* the substrate.
+* the substrate. The peak includes the displacement current of those junctions while vrect
+* swings, and the mean cancels it.
 let isub_cross = -@q.xbridge_cross.xqp.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic] - @q.xbridge_cross.xqn.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic] + @d.xbridge_cross.xdwp.dsky130_fd_pr__model__parasitic__diode_pd2nw[id] + @d.xbridge_cross.xdwn.dsky130_fd_pr__model__parasitic__diode_pd2nw[id]
 let sub_cross_mean_ma = mean(isub_cross[first,last]) * 1e3
 let sub_cross_peak_ma = vecmax(isub_cross[first,last]) * 1e3

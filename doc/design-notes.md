@@ -288,6 +288,18 @@ every corner. The cost is reverse current at the end of each crossing (see below
 reversed: 15 mA peak and 44 pC a crossing at tt, 21 mA and 92 pC at ss_cold, 14 mA and 34 pC at
 ff_hot. Open: a faster decision on the slowly rising sense node.
 
+**Bridge figures moved with the crossing path.** With the freewheel switched and the bench's
+own grounds, the boost case's r_mean_ohm fell from 0.99 to 0.84 ohm at tt (1.21 to 0.98 ohm at
+ss_cold, 0.93 to 0.80 ohm at ff_hot), because the sink's current at the end of each half cycle
+no longer drives vrect below vss. The model reads this figure. r_weighted_ohm moved by less
+than 0.015 ohm and off_leak_ma fell at tt and ff_hot.
+
+**Whole-circuit runs at tt.** d40_rl50 ran its 100 us with one freewheel turn-on a crossing,
+and vrect stayed above -0.106 V against vss from 5 us on (a copy of the deck with vrect saved).
+The start-up bench, which had stalled in passive mode at 37.9 us, ran its 130 us with vrect and
+both terminals above -0.150 V and the first MN pulse at 63.9 us. It printed no figure, because
+VPEAK at the end read 2.473 V, 1.1% off its target.
+
 ## Open at the corners
 
 **No PWM at ss_cold.** In d40_rl50 at ss_cold, MN's duty read 0 and VOUT fell to 1.1 V. The
