@@ -197,17 +197,21 @@ let vth_mp_v = v(thsource)[0] - v(thp)[0]
 let mp_source = (v(lx) gt v(vout)) * v(lx) + (v(lx) le v(vout)) * v(vout)
 let mp_on = mp_source - v(gp) - vth_mp_v gt 0
 let passive_vout_v = v(vout)[length(time)-1]
-let passive_reverse_ma = -vecmin(i(vmp) * mp_on) * 1e3
+* Count reverse current only while lx is below vout, because MP's gate charge also flows at its
+* vout pin while gp falls at each turn-on. The reverse time is summed over the whole run.
+let mp_reverse = mp_on * (v(lx) lt v(vout)) * (i(vmp) lt -1m)
+let passive_reverse_ma = -vecmin(i(vmp) * mp_on * (v(lx) lt v(vout))) * 1e3
+let ppoints = length(time)
+let passive_reverse_ns = mean(mp_reverse[1,ppoints-1] * (time[1,ppoints-1] - time[0,ppoints-2])) * (ppoints - 1) * 1e9
 let passive_lx_over_well_v = vecmax(v(lx) - v(xswitches.well))
 let passive_current = (v(passivesrc) - v(lx)) / 50
 meas tran passive_charge integ i(vmp) from=0 to=$&ptend
 meas tran passive_source integ passive_current from=0 to=$&ptend
 let passive_share_pct = passive_charge / passive_source * 100
 let passive_source_min_ma = vecmin(passive_current) * 1e3
-let ppoints = length(time)
 let passive_turn_ons = mean((1 - mp_on[0,ppoints-2]) * mp_on[1,ppoints-1]) * (ppoints - 1)
 echo "passive: vout $&passive_vout_v V after 8 half periods, $&passive_share_pct % of the charge through MP, $&passive_turn_ons MP turn-ons"
-echo "passive: lowest current from the source $&passive_source_min_ma mA, peak reverse current through MP $&passive_reverse_ma mA"
+echo "passive: lowest current from the source $&passive_source_min_ma mA, peak reverse current through MP $&passive_reverse_ma mA for $&passive_reverse_ns ns in all"
 if ptend < 7.999u
   echo "passive: the run stopped at its point budget"
   set missing = 1
@@ -224,6 +228,8 @@ if $missing = 0
   echo "passive_vout_v = $&passive_vout_v"
   echo "passive_share_pct = $&passive_share_pct"
   echo "passive_reverse_ma = $&passive_reverse_ma"
+  echo "passive_reverse_ns = $&passive_reverse_ns"
+  echo "passive_turn_ons = $&passive_turn_ons"
   echo "passive_lx_over_well_v = $&passive_lx_over_well_v"
 else
   echo "note: a run stopped short or MP did not turn on again, so no figure is printed"

@@ -55,6 +55,11 @@ Xw lxw outw gnw gpw 0 0 switches
 .control
 set num_threads=1
 
+* Integrate by gear
+* With the 2000 um well switch the trapezoidal step collapsed at 21 ns at ff_hot, where three
+* instances switch at once.
+option method=gear
+
 * Measure on-resistance
 op
 let ron_mn_ohm = v(lxrn) / 10m

@@ -12,8 +12,12 @@ XMN lx gn pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290
 XMP lx gp vout well sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112 m=50
 
 * Well switch to max(lx, vout)
-* 400 um because they see only one threshold of overdrive when lx rises above vout
-XMWL well vout lx well sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=116 as=116 pd=434 ps=484
+* XMWO sees only one threshold of overdrive as lx falls below vout, hence 400 um. XMWL pulls
+* tens of pF of well (MP's gate and source junction) up behind lx after MN's turn-off. At 400 um
+* it left the well 0.74 V behind with vout at 1.2 V or below, so it is 2000 um, in two instances
+* because the bins stop at 1010 um.
+XMWL well vout lx well sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112
+XMWM well vout lx well sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1112
 XMWO well lx vout well sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=116 as=116 pd=434 ps=484
 
 * Tie the well to lx while MP conducts

@@ -171,9 +171,11 @@ device was widened to 24 um, for a peak of 5.23 V.
 MP is now started by a level decision and stopped by a zero-current decision, both in
 spice/reverse_comparator.spice. After each MN pulse the comparator's allow latch is set only
 once lx has risen about 0.5 V above vout (forward), and it is cleared when MP conducts with lx
-below vout (stop) or when pwm rises. An arm latch, set by pwm or held by the idle timer in passive
-mode and cleared by stop, lets forward start MP only once after each MN pulse. The deadtime
-block is unchanged: its MP request still waits for pwm low, the MN-off report and allow.
+below vout (stop) or when pwm rises. An arm latch, set by pwm and cleared by stop, lets forward
+start MP only once after each MN pulse. In passive mode, where the idle timer reports no MN pulse
+for about 2 us, the latch is set again only once lx has stayed below vout for about 100 ns since
+the last turn-off. The deadtime block is unchanged: its MP request still waits for pwm low, the
+MN-off report and allow.
 
 **MP started after every MN pulse.** The allow latch was reset by pwm, so MP turned on after every
 MN pulse and IL reversed through it before the next synchronizer edge. Fix: allow is set by the
@@ -205,6 +207,33 @@ threshold.
 runs, with decide driven by 1.25 uA from g5v0d10v5 mirrors. decide is now driven by a quarter of
 the 20 uA branch from 1.8 V devices. The stress runs have not been repeated.
 
+**MP restarted by lx ringing in passive mode.** The idle timer held the arm latch set for the
+whole of passive mode, so every time lx rose 0.5 V above vout after a turn-off, forward started
+MP again, 10 to 15 times in 8 half periods, with 17 to 27 mA of reverse current (tt, ff_hot). Fix:
+in passive mode the latch is set by the NAND of idle_ok and settled, and settled rises only after
+lx has stayed below vout for about 100 ns (1 uA into an 8 x 8 um MIM, emptied by reverse_b). A
+ring of lx after a turn-off near zero current dips below vout for much less than that.
+
+**Gate charge counted as reverse current.** The reverse bench counted every negative current at
+MP's vout pin while MP was on. At each turn-on gp's fall draws 10 to 15 mA of gate charge through
+that pin for 2 to 3 ns with lx still above vout, which read as 12 mA of reverse current at
+ff_hot. The bench now counts reverse current only while lx is below vout, and prints the total
+reverse time of the passive run.
+
+**Well left behind lx at low vout.** MP's well carries tens of pF to MP's gate, its source
+junction and the substrate. At vout of 1.2 V and below, XMWO is off while MN is on, the well floats
+0.3 to 0.6 V above vout, gp's off level is vdrv, and lx flies to about 2.8 V after MN's turn-off.
+The 400 um XMWL could not pull the well up behind it, and lx ran 0.74 V above the well with up to
+6 pC of substrate charge a period. Fix: XMWL is 2000 um. Above about 1.6 V of vout the well rides
+up with lx through MP's own capacitance, and the largest lx over the well, 0.25 to 0.35 V, comes
+at MP's turn-off with forward current, where XMWG lets go before MN turns on.
+
+A well switch driven by the forward decision can't meet 0.3 V. While the well sits near vout,
+lx is already 0.5 V above it when that decision is made, and lx slews at 1 to 4 V/ns through the
+decision and the switch's delay. Meeting 0.3 V needs a well switch that conducts as lx passes
+vout, not after it, for example XMWL with its gate held about a threshold below vout by a
+replica instead of at vout. That has not been built or run.
+
 **MN chain across the grounds.** The first MN driver stage took n_on_b from vss logic with its
 source on pgnd, and the MN-off report sensed gn against vss and vdd, both as 1.8 V devices.
 Fix: XMN1N, XMN1P, XSNN and XSNP are g5v0d10v5, the report's NMOS being the same type as MN so
@@ -213,27 +242,48 @@ that it trips near MN's threshold. The longest interval at ss_cold grew from 12.
 
 | Run (schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| reverse, MP off after IL = 0, vout 2.0 to 4.8 V | -6.4 to 6.1 ns | -1.9 to 9.3 ns | -9.1 to 3.8 ns |
-| reverse, peak reverse current, vout 2.0 to 4.8 V | 4.3 mA | 6.5 mA | 3.2 mA |
-| reverse, IL at MP off, largest forward | 6.96 mA | 6.87 mA | 7.14 mA |
-| reverse, vout 1.0 V, peak reverse current | 9.5 mA | 0 mA | 14.4 mA, 6 turn-offs |
-| reverse, passive from 0 V, vout after 8 half periods | 1.79 V | 1.74 V | 1.83 V |
-| reverse, passive, peak reverse current through MP | 16.9 mA | 4.6 mA | 27.4 mA |
-| deadtime, non-overlap | 6.77 to 9.43 ns | 8.71 to 13.23 ns | 5.90 to 7.85 ns |
-| deadtime, lx over the well | 0.74 V | 0.67 V | 0.67 V |
+| reverse, MP off after IL = 0, longest delay | 17.96 ns | 9.16 ns | 3.91 ns |
+| reverse, peak reverse current in PWM mode | 4.30 mA | 6.63 mA | 3.33 mA |
+| reverse, IL at MP off, largest forward | 6.95 mA | 6.86 mA | 7.14 mA |
+| reverse, most MP turn-offs in one phase | 1 | 1 | 1 |
+| reverse, passive from 0 V, vout after 8 half periods | 1.79 V | 1.74 V | 1.84 V |
+| reverse, passive, MP turn-ons in 8 half periods | 8 | 8 | 8 |
+| reverse, passive, peak reverse current and total time | 7.2 mA, 10.3 ns | 4.4 mA, 24.2 ns | 13.1 mA, 11.8 ns |
+| deadtime, non-overlap | 6.76 to 9.35 ns | 8.69 to 13.14 ns | 5.90 to 7.69 ns |
+| deadtime, lx over the well, vout 1.6 V and above | 0.37 V | 0.39 V | 0.35 V |
+| deadtime, lx over the well, vout 1.2 V and below | 0.56 V | 0.55 V | 0.59 V |
+| deadtime, substrate charge a period, worst vout | 0.28 pC | 0.19 pC | 1.68 pC |
+| switches, lx over the well at MP's turn-off | 0.36 V | 0.40 V | 0.30 V |
+
+The 13.1 mA of passive reverse current at ff_hot is MP's gate charge at three turn-ons, drawn for
+0.3 to 0.4 ns while lx sat within a few mV below vout. The largest reverse current at a passive
+turn-off is 3.6 mA.
 
 At 0.3 V of vout MP's channel closes on its own as lx falls below MP's threshold, 31 to 46 ns
 before IL's zero with 7 mA still flowing, and the comparator's allow falls 24 to 28 ns after it.
 
 Open:
-- At vout = 1.0 V the comparator runs on the gate near vss and chatters at ff_hot (six turn-offs,
-  14.4 mA). In passive mode the idle timer keeps the arm latch set, so lx ringing re-arms MP at
-  the end of each half period (10 to 15 turn-ons in 8 half periods, 17 to 27 mA of reverse
-  current at tt and ff_hot).
-- The well switches are unchanged, and lx rises 0.63 to 0.74 V above the well at vout of 1.2 V
-  and below, and 0.25 to 0.41 V above it, against 0.3 V. The switches block has no port for the forward decision, so
-  the well switch can't be driven from it yet.
+- lx rises 0.55 to 0.59 V above the well after MN's turn-off at vout of 1.2 V and below, and 0.30
+  to 0.40 V at MP's turn-off above that, against 0.3 V. The biased XMWL described above is the next
+  step.
+- The 1.8 V devices of the drive chain exceed 1.98 V at ff_hot in the reverse and deadtime benches
+  (table below).
 - The early trip rests on a 1% width ratio with no mismatch run.
+
+**1.8 V devices above 1.98 V.** The largest voltage on any terminal pair of each 1.8 V device in
+the drive chain, over the reverse and deadtime benches at ff_hot (1.98 V supply, vss and pgnd
+ideal in both benches), is in this table. The stack nodes of the NOR and NAND gates float
+between edges and take the channel charge of the device that turns off, so they swing far past
+the rails. The output nodes overshoot the rails by 0.2 to 0.4 V at the lx edges.
+
+| Device (schematic, ff_hot) | Largest pair | Node and run |
+|---|---|---|
+| XSPA, XSPB (stop NOR) | 4.28 V, 4.15 V | stop_mid to -2.2 V, reverse bench, passive |
+| XGPE, XGPB, XGPA (deadtime MP request) | 2.97, 2.95, 2.58 V | gp_mid, gp_allow, reverse bench |
+| XRAM, XRAN (rearm NAND) | 2.84 V | rearm_mid, reverse bench |
+| XFN, XZN (decision mirrors) | 2.41 V | sense below vss at lx's fall, vout 4.8 V |
+| XQRN, XQRP | 2.30 V | decide_b and reverse_b, deadtime bench |
+| XGPF, XSNA, XGPIN, XRCN | 2.20 to 2.26 V | logic outputs |
 
 ## Power path
 
