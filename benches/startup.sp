@@ -26,12 +26,6 @@ Start-up of the whole rectifier with the sequencer, D = 0.40, RL = 50 ohm
 * With MN idle through the 32 passive periods the loop would wind vd up to its clamp.
 .param loop_start=70u
 
-* Trim the transmitter once the PWM runs
-* vout is held only in passive mode here, where V2 stands higher than in PWM, so a trim inside
-* the hold window would set the wrong amplitude for the regulated end of the run. The trim runs
-* from the duty loop's start to the end, as a transmitter's power control would.
-.param trim_start=70u trim_end=1
-
 * Both definitions above replace those of whole.spice, because ngspice keeps the last one.
 
 * Reset and the 10 MHz clock

@@ -29,8 +29,7 @@
 * settle_start, then runs free. The bench deck sets enable_time, when pwm_en rises. The duty loop
 * runs from loop_start, once the resonators have built up.
 .param tx_ramp=4u loop_start=6u hold_end=10u settle_start=30u
-.param duty_gain=1.2e5 hold_gain=2e7 transmitter_gain=1e5
-.param trim_start={hold_end} trim_end={settle_start}
+.param duty_gain=1.2e5 hold_gain=2e7
 
 * Event settings, which the event decks set after this file
 * A parameter's last definition holds, so a deck that sets these does so below its include.
@@ -130,17 +129,12 @@ Cpeak_1 peak_1 0 1n
 Rpeak_2 peak_1 peak_filtered 2k
 Cpeak_2 peak_filtered 0 1n
 
-* Trim the transmitter amplitude while vout is held
-* The amplitude starts at VPEAK over the ratio that the bench deck expects, and an integrator
-* moves it from trim_start to trim_end, inside the hold window, then holds it. A loop that ran
-* with vout free wound up on vout's own settling over tens of microseconds and left vout drifting
-* (see the design notes). A deck whose VPEAK is off by more than 1% still prints no figure.
-Btransmitter_loop 0 transmitter_trim i={transmitter_gain}*(1-v(peak_filtered)/{vpeak})*(time>{trim_start})*(time<{trim_end})
-Ctransmitter_loop transmitter_trim 0 1
-.ic v(transmitter_trim)=0
-
 * Transmitter
+* The amplitude is VPEAK over the ratio that the bench deck expects at the corner. A loop on the
+* amplitude could not trim VPEAK within the run: VPEAK and vout settle together over tens of
+* microseconds, and each loop that was tried wound up on that settling and left vout drifting
+* (see the design notes). A deck whose VPEAK is off by more than 1% prints no figure.
 * The transmitter stops at link_off, with a 10 ns fall.
-Btransmitter tx 0 v={vpeak/amplitude_ratio}*(1+v(transmitter_trim))*min(1, time/{tx_ramp})*max(0, min(1, ({link_off}-time)/10n))*sin(2*pi*500k*time)
+Btransmitter tx 0 v={vpeak/amplitude_ratio}*min(1, time/{tx_ramp})*max(0, min(1, ({link_off}-time)/10n))*sin(2*pi*500k*time)
 
 .include benches/board/probes.spice
