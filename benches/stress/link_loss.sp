@@ -14,7 +14,7 @@ Link loss of the whole rectifier in PWM at D = 0.40, RL = 50 ohm
 
 * Stop the transmitter at 36.2 us, in an MN pulse, and run 30 us on
 * pwm_en falls as the sequencer clears it, 8 us after the last ps_p edge.
-.param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio={vpeak > 2.75 ? 1.572 : 1.582} hold_ramp=6u
+.param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio={vpeak > 2.75 ? 1.540 : 1.550} hold_ramp=6u
 .include benches/board/whole.spice
 .param enable_time=2u disable_time=1 link_off=36.2u vd_start={0.8*dduty-0.02} sequencer_timeout=7u
 

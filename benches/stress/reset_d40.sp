@@ -13,7 +13,7 @@ Reset of the whole rectifier from PWM at D = 0.40, RL = 50 ohm
 .include spice/ovp.spice
 
 * Clear pwm_en at 50 us, 20 us into the free run
-.param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio={vpeak > 2.75 ? 1.572 : 1.582} hold_ramp=6u
+.param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio={vpeak > 2.75 ? 1.540 : 1.550} hold_ramp=6u
 .include benches/board/whole.spice
 .param enable_time=2u disable_time=50u link_off=1 vd_start={0.8*dduty-0.02} sequencer_timeout=1
 

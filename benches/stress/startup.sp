@@ -13,7 +13,7 @@ Analog start-up of the whole rectifier from VOUT = 0
 .include spice/ovp.spice
 
 * Start in passive mode, PWM at D = 0.40 from 64 us
-.param dduty=0.40 rl=50 mstart=0 amplitude_ratio={vpeak > 2.75 ? 1.572 : 1.582} hold_ramp=6u
+.param dduty=0.40 rl=50 mstart=0 amplitude_ratio={vpeak > 2.75 ? 1.540 : 1.550} hold_ramp=6u
 .include benches/board/whole.spice
 .param enable_time=64u disable_time=1 link_off=1 sequencer_timeout=1 vd_start={0.8*dduty-0.028}
 
