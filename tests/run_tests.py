@@ -75,6 +75,10 @@ EXPECTED = {
     "startup_extra_edge": {"bad_half_periods": (1, 0), "passive_periods": None, "m": None},
     "startup_duty_off": {"duty": (0.410, 0.001), "passive_periods": None, "m": None},
     "startup_no_pulse": {"passive_periods": None, "m": None},
+    "growing_known": {"growing_periods": (8, 0), "growing_bad_periods": (0, 0)},
+    "growing_extra_edge": {"growing_periods": (8, 0), "growing_bad_periods": (1, 0)},
+    "growing_early_edge": {"growing_periods": (8, 0), "growing_bad_periods": (2, 0)},
+    "growing_missing": {"growing_periods": None, "growing_bad_periods": None},
 }
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
