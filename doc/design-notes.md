@@ -266,24 +266,63 @@ Open:
 - lx rises 0.55 to 0.59 V above the well after MN's turn-off at vout of 1.2 V and below, and 0.30
   to 0.40 V at MP's turn-off above that, against 0.3 V. The biased XMWL described above is the next
   step.
-- The 1.8 V devices of the drive chain exceed 1.98 V at ff_hot in the reverse and deadtime benches
-  (table below).
+- The 1.8 V devices of the drive chain still exceed 1.98 V at ff_hot in the reverse and deadtime
+  benches, mostly by 10 to 60 mV (table below).
 - The early trip rests on a 1% width ratio with no mismatch run.
 
 **1.8 V devices above 1.98 V.** The largest voltage on any terminal pair of each 1.8 V device in
 the drive chain, over the reverse and deadtime benches at ff_hot (1.98 V supply, vss and pgnd
-ideal in both benches), is in this table. The stack nodes of the NOR and NAND gates float
-between edges and take the channel charge of the device that turns off, so they swing far past
-the rails. The output nodes overshoot the rails by 0.2 to 0.4 V at the lx edges.
+ideal in both benches), is in the table below. Most of the swing was numerical. Under the
+trapezoidal rule the floating stack nodes of the NOR and NAND gates rang from step to step, and
+stop_mid fell to -2.2 V while stop itself alternated by 0.04 V a step. The same deck under gear
+holds stop_mid within 0.25 V of the rails, so both benches now integrate by gear, as the
+switches bench already did.
 
-| Device (schematic, ff_hot) | Largest pair | Node and run |
-|---|---|---|
-| XSPA, XSPB (stop NOR) | 4.28 V, 4.15 V | stop_mid to -2.2 V, reverse bench, passive |
-| XGPE, XGPB, XGPA (deadtime MP request) | 2.97, 2.95, 2.58 V | gp_mid, gp_allow, reverse bench |
-| XRAM, XRAN (rearm NAND) | 2.84 V | rearm_mid, reverse bench |
-| XFN, XZN (decision mirrors) | 2.41 V | sense below vss at lx's fall, vout 4.8 V |
-| XQRN, XQRP | 2.30 V | decide_b and reverse_b, deadtime bench |
-| XGPF, XSNA, XGPIN, XRCN | 2.20 to 2.26 V | logic outputs |
+What gear still showed was charge injection into a stack node left floating at a rail: the device
+next to the rail turns off last, with the other one already off, and its gate edge and channel
+charge pull the node 0.3 to 0.5 V past the rail. Fix: in each such gate the input that changes
+last, or that rests on while the other toggles, is moved so that the node is charged from the
+output or held by a conducting device when the edge comes:
+- stop NOR: mp_off on the vdd side, reverse_b next to stop;
+- rearm NAND: idle_ok on the vss side, settled next to rearm_b;
+- block NAND: armed next to block, forward on the vss side;
+- deadtime MN request: pwm_d on the vss side, mp_ok next to n_on_b;
+- deadtime MP request: mn_ok next to p_off, then pwm_b, then allow.
+
+The decisions keep their timing (results below). settle_b, the output of the weak inverter on
+the settle timer, was kicked 0.18 V below vss when XRWN emptied the 8 x 8 um MIM in 0.5 ns.
+XRWN is now 0.42 / 1 um and empties it in a few ns, against the 100 ns that the timer measures.
+
+| Device (schematic, ff_hot) | Before (trapezoidal) | After (gear, reordered) | Node |
+|---|---|---|---|
+| XSPA, XSPB (stop NOR) | 4.28 V, 4.15 V | 2.07 V | stop_mid, mp_off |
+| XGPE, XGPB, XGPA (MP request) | 2.97, 2.95, 2.58 V | 2.01, 2.03, 2.03 V | stack nodes |
+| XGNA (MN request) | 2.38 V | 2.02 V | gn_mid |
+| XRAM, XRAN (rearm NAND) | 2.83, 2.84 V | 1.99, 2.33 V | rearm_mid at the mode change |
+| XBNA (block NAND) | 2.49 V | 2.34 V | block_mid in passive mode |
+| XFN, XZN (decision mirrors) | 2.41 V | 2.41 V | sense to -0.43 V, vout 4.8 V |
+| XKPE, XKPB (arm latch) | 2.22, 2.19 V | 2.21, 2.11 V | armed_b_low, armed_mid |
+| XAPC (allow NOR) | 2.19 V | 2.13 V | allow_low |
+| XDNN, XDNP, XDPN, XDPP, XSNB | 2.12 to 2.19 V | 2.12 to 2.13 V | mn_off and mp_off |
+| XMN2N, XMN2P, XMN3N, XMN3P (MN driver) | 2.08, 2.09 V | 2.08, 2.09 V | vdrv to 2.08 V, gn to -0.11 V |
+| XQRN, XQRP, XRBN, XRBP, XRWIP | 2.17 to 2.30 V | 2.00 to 2.02 V | decide_b, settle_b |
+| every other device | 1.98 to 2.26 V | 1.98 to 2.07 V | logic outputs |
+
+Of the 97 devices, 83 still read above 1.98 V, most of them by 10 to 60 mV. At 1.98 V of supply
+any overshoot past a rail is a violation, and the ordinary gate-drain kick of a fast input edge
+gives 20 to 60 mV on the outputs.
+
+Still open:
+- rearm_mid falls to -0.36 V when idle_ok falls at the first MN pulse after passive mode with
+  settled low, and block_mid to -0.34 V in passive mode. Each of these gates has one order of
+  events that leaves its node floating at vss.
+- sense falls to -0.43 V at lx's fall with vout at 4.8 V: XSO's gate-drain charge from lx into
+  the diode XSD, which has no pull-up below vss.
+- mn_off and mp_off overshoot vdd by 0.12 to 0.15 V, kicked through the gate-drain charge of
+  the g5v0d10v5 sense and down-shift devices on gn and sense.
+- MN's driver: vdrv rises to 2.08 V through its 1 ohm in the deadtime bench, which has no
+  decoupling on vdrv, and gn falls 0.11 V below pgnd at lx's rise.
+- armed_b_low and allow_low rise 0.15 to 0.24 V above vdd in passive mode.
 
 ## Power path
 
