@@ -242,20 +242,24 @@ that it trips near MN's threshold. The longest interval at ss_cold grew from 12.
 
 | Run (schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| reverse, MP off after IL = 0, longest delay | 17.96 ns | 9.16 ns | 3.91 ns |
-| reverse, peak reverse current in PWM mode | 4.30 mA | 6.63 mA | 3.33 mA |
+| reverse, MP off after IL = 0, longest delay | 17.83 ns | 9.13 ns | 3.90 ns |
+| reverse, peak reverse current in PWM mode | 4.32 mA | 6.59 mA | 3.25 mA |
 | reverse, IL at MP off, largest forward | 6.95 mA | 6.86 mA | 7.14 mA |
 | reverse, most MP turn-offs in one phase | 1 | 1 | 1 |
 | reverse, passive from 0 V, vout after 8 half periods | 1.79 V | 1.74 V | 1.84 V |
 | reverse, passive, MP turn-ons in 8 half periods | 8 | 8 | 8 |
-| reverse, passive, peak reverse current and total time | 7.2 mA, 10.3 ns | 4.4 mA, 24.2 ns | 13.1 mA, 11.8 ns |
-| deadtime, non-overlap | 6.76 to 9.35 ns | 8.69 to 13.14 ns | 5.90 to 7.69 ns |
+| reverse, passive, peak reverse current and total time | 4.8 mA, 10.4 ns | 4.6 mA, 24.5 ns | 13.0 mA, 11.3 ns |
+| deadtime, non-overlap | 6.78 to 9.30 ns | 8.73 to 13.11 ns | 5.92 to 7.75 ns |
 | deadtime, lx over the well, vout 1.6 V and above | 0.37 V | 0.39 V | 0.35 V |
-| deadtime, lx over the well, vout 1.2 V and below | 0.56 V | 0.55 V | 0.59 V |
-| deadtime, substrate charge a period, worst vout | 0.28 pC | 0.19 pC | 1.68 pC |
+| deadtime, lx over the well, vout 1.2 V and below | 0.56 V | 0.56 V | 0.59 V |
+| deadtime, substrate charge a period, worst vout | 0.26 pC | 0.00 pC | 1.69 pC |
 | switches, lx over the well at MP's turn-off | 0.36 V | 0.40 V | 0.30 V |
 
-The 13.1 mA of passive reverse current at ff_hot is MP's gate charge at three turn-ons, drawn for
+The reverse and deadtime rows come from the gear runs with the reordered logic. The row of lx
+over the well at 1.6 V and above and the switches row are from the runs before them, because the
+deadtime bench prints only the largest value over every vout and the switches were not changed.
+
+The 13.0 mA of passive reverse current at ff_hot is MP's gate charge at three turn-ons, drawn for
 0.3 to 0.4 ns while lx sat within a few mV below vout. The largest reverse current at a passive
 turn-off is 3.6 mA.
 
