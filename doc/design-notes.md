@@ -325,7 +325,11 @@ Still open:
 - mn_off and mp_off overshoot vdd by 0.12 to 0.15 V, kicked through the gate-drain charge of
   the g5v0d10v5 sense and down-shift devices on gn and sense.
 - MN's driver: vdrv rises to 2.08 V through its 1 ohm in the deadtime bench, which has no
-  decoupling on vdrv, and gn falls 0.11 V below pgnd at lx's rise.
+  decoupling on vdrv, and gn falls 0.11 V below pgnd at lx's rise. A copy of the deadtime bench
+  at ff_hot with pgnd and vdrv each on a 1 nH bond wire and 220 pF MIM from vdrv to pgnd, as at
+  the top level, reads vdrv - pgnd ringing from 1.70 to 2.22 V and pgnd from -0.23 to +0.25 V
+  (vout 4.8 and 5.15 V). XMN2N, XMN2P, XMN3N and XMN3P then see 2.23 to 2.25 V, with n1 and gn
+  0.05 to 0.11 V below pgnd. The non-overlap in that copy is 5.92 to 7.70 ns.
 - armed_b_low and allow_low rise 0.15 to 0.24 V above vdd in passive mode.
 
 ## Power path
