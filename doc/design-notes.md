@@ -466,6 +466,36 @@ The start-up bench, which had stalled in passive mode at 37.9 us, ran its 130 us
 both terminals above -0.150 V and the first MN pulse at 63.9 us. It printed no figure, because
 VPEAK at the end read 2.473 V, 1.1% off its target.
 
+## Grounds and top level
+
+The power path returns through pgnd (MN, the bridge's low side and the freewheel), the control
+blocks and the substrate through vss, each on its own 1 nH bond wire, and vdd and vdrv reach the
+die through their own bond wires too. vdrv is decoupled on chip to pgnd (about 220 pF) and vdd
+to vss (about 110 pF). The over-voltage comparator sits between pwm_en and the ramp's enable.
+
+**Stall at pgnd with the old freewheel.** With pgnd split from vss but the freewheel still biased
+at vcn, d40_rl50 and sync at tt stopped at 3.69 us with the time step at 2.5e-21 s at node pgnd.
+A copy of the sync deck with the power path saved stopped at 5.75 us in the same state: at the
+end of a half cycle the high side, whose gate compensation has not settled yet while the
+transmitter ramps up, stopped conducting with ac_p still 0.46 V up and 19 mA in L, so vrect fell
+to -0.27 V and the high side's p+ to n-well junction (the PNP's emitter) was forward-biased by
+0.73 V. Fix: the switched freewheel of the bridge (above), after which sync at tt ran its 40 us
+with vrect no lower than -0.17 V and a lag of 2.04 deg.
+
+**VPEAK 2% low after the forward decision.** With MP turned on only into forward current,
+d40_rl50 at tt ran its 100 us but read VPEAK 2.449 V against 2.5 V, so it printed no figure.
+Tried: an integrator on the transmitter amplitude from the start of the hold window (10 us) to
+vout's release (30 us). The link's envelope builds with a time constant of about 8 us, so at
+10 us VPEAK was only 1.55 V, the trim wound up to +16% and VPEAK then settled at 2.85 V in
+d40_rl50 and 2.82 V in d32_rl50 at tt. Withdrawn. Fix: the transmitter ratios of the D = 0.40
+and D = 0.32 decks are 2% lower.
+
+**One synchronizer edge a period under a growing input.** The three ps_p edges in one half
+period that the start-up bench found at ss_cold came with the stall's crossing. The synchronizer
+alone, under a half-wave input whose amplitude grows from zero to VPEAK over 12 us, gives exactly
+one edge in each of its eight periods at tt, ss_cold and ff_hot (syncblock bench,
+growing_bad_periods = 0), with the trip at 35 to 44 mV on the first period's slow slope.
+
 ## Open at the corners
 
 **No PWM at ss_cold.** In d40_rl50 at ss_cold, MN's duty read 0 and VOUT fell to 1.1 V. The
