@@ -13,7 +13,7 @@ Start-up of the whole rectifier with the sequencer, D = 0.40, RL = 50 ohm
 .include spice/ovp.spice
 
 * The bench's own enable source never rises: the sequencer drives pwm_en.
-.param dduty=0.40 rl=50 mstart=0.72 amplitude_ratio={vpeak > 2.75 ? 1.540 : 1.550} hold_ramp=6u enable_time=1
+.param dduty=0.40 rl=50 mstart=0.72 amplitude_ratio={vpeak > 2.75 ? 1.536 : (vpeak > 2.25 ? 1.525 : 1.539)} hold_ramp=6u enable_time=1
 .include benches/board/whole.spice
 
 * Hold vout at its passive-mode value until the count is nearly done
