@@ -1,13 +1,14 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation against the specification, the locked
-limits and the PDK's device models, before any circuit was simulated. Each finding below is a
-failing case that was worked through step by step. A second set of cases (rows 12 and 13) came
-from a later reading of the plan, rows 14 to 19 from a review of the first whole-circuit cut,
-run at every corner, and rows 20 to 24 from a reading of the plan for the model, the sequencer
-and the start-up, by hand calculation. The status column says what the runs show now; every figure there names
-the bench and corner that made it.
+The plan was reviewed by reading and hand calculation against the specification, the locked limits
+and the PDK's device models, before any circuit was simulated. Each finding below is a failing case
+that was worked through step by step. A second set of cases (rows 12 and 13) came from a later
+reading of the plan, rows 14 to 19 from a review of the first whole-circuit cut, run at every
+corner, rows 20 to 24 from a reading of the plan for the model, the sequencer and the start-up, by
+hand calculation, and rows 25 to 39 from a review of the first complete revision, with its CI run,
+whole-circuit waveforms at each corner and the event runs. The status column says what the runs show
+now; every figure there names the bench and corner that made it.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +263,149 @@ the bench and corner that made it.
      - On a patched copy the deadtime bench read nonoverlap_max 23.40, 28.26 and 20.85 ns at tt,
        ss_cold and ff_hot, against 9.18, 12.51 and 7.73 ns clean, and the model at tt moved
        from M = 0.9946 to 0.9840.
+   * - 25
+     - The whole circuit runs only where its deck was tuned: the D = 0.40 deck moved to D = 0.50, RL
+       = 100 ohm at tt read VPEAK 7.5% low and vout still drifting, three of four model-check
+       points stalled or did not settle, and d60_rl150 printed no figure.
+     - blocker
+     - Each whole-circuit bench computes its start values from the operating point (the model with
+       the link's impedance) and trims VPEAK within its run.
+     - model-check points and a sweep of at least six (D, RL) points at tt
+     - Open. The decks still carry transmitter ratios found by runs, lowered by about 2% for the
+       switched freewheel and the forward decision. An integrator on the transmitter inside
+       the hold window wound up while the link's envelope was still building (design notes,
+       Grounds and top level).
+   * - 26
+     - vrect, the high side's n-well, falls 0.25 to 0.49 V below vss at every V2 crossing that
+       carries current, the substrate junctions conduct and every run that stopped early
+       stopped there.
+     - blocker
+     - A freewheel device from vrect to pgnd, switched fully on by a pgnd-referenced comparator
+       while vrect is below pgnd; the bridge bench sinks 60 mA through the crossing and every
+       whole-circuit run prints vrect_min_v.
+     - bridge bench at every corner; vrect_min_v in every whole-circuit, start-up and event run
+     - Built. The bridge bench holds vrect and both terminals above -0.125, -0.130 and -0.151 V at
+       60 mA (tt, ss_cold, ff_hot). d40_rl50, d32_rl50, sync and startup run to their ends at
+       every corner. From the first microseconds on the lowest junction voltage is -0.11 to
+       -0.20 V, but at ss_cold the bench start dips to -0.43 V while V2 is still small
+       (pending, bench_start_substrate).
+   * - 27
+     - Passive mode does not charge CL from zero, because the reverse-current comparator takes its
+       bias from vout and needs about 1.2 V.
+     - major
+     - The comparator's decisions work from vout = 0 and MP conducts only forward current.
+     - reverse bench, passive case from vout = 0; the start-up from vout = 0 (make events)
+     - Built. In the reverse bench's passive case vout rises from 0 to 1.79, 1.74 and 1.84 V in
+       eight half periods with one MP turn-on each (tt, ss_cold, ff_hot).
+   * - 28
+     - MP turns on after every MN pulse whatever the current, so IL reverses to -11.5 to -13.9 mA
+       before the next synchronizer edge turns MP off, and after a link loss MP turns on into
+       reverse current.
+     - major
+     - MP turns on only where lx rises about 0.5 V above vout after MN, and the comparator opens it
+       near IL's zero.
+     - reverse bench at every corner; il_min_ma in every whole-circuit and event run
+     - Built. MP opens 17.8, 9.1 and 3.9 ns after IL's zero at worst, with 4.3, 6.6 and 3.3 mA of
+       reverse current, and an MN pulse with almost no forward current leaves MP off (reverse
+       bench). The most negative IL of the row benches is -7.4 to -9.1 mA, taken over the
+       whole run including the bench start.
+   * - 29
+     - One ground for power and control: vss bounces -0.12 to +0.13 V at the switch edges, and the
+       1.8 V devices see 2.10 to 2.27 V.
+     - major
+     - A pgnd pin for MN, the bridge's low side and the freewheel, with its own bond wire; control
+       and substrate on vss.
+     - stress run at every corner
+     - Built: pgnd, vss, vdd and vdrv each reach the die through their own 1 nH bond wire. The 1.8 V
+       ratings are not met yet (pending, stress_1v8_supply_bounce and
+       reverse_comparator_stress).
+   * - 30
+     - The stress table held the g5v0d10v5 gate-drain voltage to 5.5 V, where the kit's valid model
+       ranges allow an off device's gate-drain voltage up to VDS.
+     - minor
+     - Rate g5v0d10v5 pairs by the valid model ranges (SKY130 device details, 5.0V/10.5V NMOS and
+       PMOS FET: VGS 0 to 5.5 V, VDS 0 to 11.0 V).
+     - scripts/stress.py and tests/test_stress.py; make stress
+     - Built. The stress table cites the ranges and also checks vdrv - pgnd, vdd - pgnd and the
+       higher of vout and lx against 5.5 V.
+   * - 31
+     - The over-voltage comparator was built but not in the top level, so vout reached 5.23 V at D =
+       0.60, VPEAK = 3.0 V, ff_hot.
+     - major
+     - Wire ovp between pwm_en and the ramp's enable.
+     - stress run; d32_rl50 and d40_rl50 at every corner with ovp in
+     - Built and wired. d40_rl50 and d32_rl50 run to their ends at every corner with it in place.
+   * - 32
+     - The start-up stall was put on a NAND3's stack node, but the same stop had 20 to 50 mA in L at
+       a V2 crossing with vrect below vss.
+     - minor
+     - Fix the crossing path first and rerun the start-up before touching the ramp.
+     - startup at every corner
+     - Closed by case 26. With the ramp unchanged the start-up bench runs its 130 us at every
+       corner.
+   * - 33
+     - Each 100 us whole-circuit run takes 7 to 8 minutes when eight share the machine, and CI's 143
+       CPU-minutes are close to the 150 budget.
+     - minor
+     - At most 5 CPU-minutes a whole-circuit run and CI within its budget.
+     - .ci/run time
+     - Open. With the switched freewheel and the new comparator a 100 us run needs about 9 CPU-
+       seconds a simulated microsecond, so CI is above its budget (README).
+   * - 34
+     - While the transmitter ramps up, a synchronizer fires more than once in a half period at
+       ss_cold, so the sequencer could reach 32 too early.
+     - major
+     - One ps edge per half period at every V2 amplitude from the smallest trip up.
+     - startup at every corner; syncblock with a growing input
+     - Partly met. The synchronizer alone gives one edge in each period of an input growing from
+       zero at every corner (syncblock, growing_bad_periods = 0). In the start-up bench at
+       ss_cold ps_n still fires 60 ns early in the first microseconds, where V2 is about 0.1
+       V and both terminals float about 0.1 V above vss (pending, startup_sequence).
+   * - 35
+     - With MP open at zero current the stage runs discontinuous at D = 0.60, RL = 150 ohm, and an
+       ovp tripping at 4.8 V would blank the M(0.6) row's own point.
+     - blocker
+     - Trip near 5.15 V with the release above the row's VOUT plus ripple; vout rated against 5.5 V
+       with lx's overshoot counted.
+     - ovp bench; d60_rl150 at tt; stress run at D = 0.60, VPEAK = 3.0 V
+     - Built: trip 5.152 to 5.165 V, release 5.056 to 5.081 V (ovp bench). m_ratio stays open
+       (pending).
+   * - 36
+     - Start values from the model cannot place VPEAK within 1%, because the rectifier's fundamental
+       current lags by 13 to 15 deg.
+     - major
+     - Start from the link's complex impedance and the model, trim the transmitter only inside the
+       hold window and freeze it at release.
+     - every whole-circuit bench at its own point
+     - Open. A trim from the start of the hold window wound up on the link's building envelope and
+       was withdrawn (design notes).
+   * - 37
+     - pgnd takes the bounce that vss had, so MN's 1.8 V driver and any 1.8 V device driven from vss
+       logic with its source on pgnd sees 2.10 to 2.27 V.
+     - major
+     - Decouple vdrv to pgnd on chip, make the devices that straddle the grounds g5v0d10v5, give
+       every supply pad its own bond wire.
+     - stress run at every corner
+     - Built: 220 pF from vdrv to pgnd, the freewheel's comparator and drive and MN's first driver
+       stage and gate sense in g5v0d10v5. In a deadtime bench copy with bond wires vdrv -
+       pgnd still rings to 2.22 V at ff_hot, so MN's last two 1.8 V stages see 2.23 to 2.25 V
+       (pending, stress_1v8_supply_bounce).
+   * - 38
+     - Driving the low-side pair on across the crossing carries no crossing current and shorts C2's
+       current.
+     - major
+     - The crossing current goes through the switched freewheel device from vrect to pgnd.
+     - bridge bench sinking 60 mA through the crossing
+     - Built (case 26). One freewheel turn-on a crossing at every corner, with 14 to 21 mA flowing
+       back for a few ns as it turns off (pending, freewheel_turn_off).
+   * - 39
+     - Gating MP's turn-on on lx above vout with a 30 ns decision stretches the non-overlap to about
+       40 ns, and lx climbs 1.3 to 2.6 V above vout with the PNP carrying 47 to 67 mA.
+     - major
+     - A level decision at lx about 0.5 V above vout in parallel with the MN-off report, with the
+       well switch driven from the same decision.
+     - deadtime bench (non-overlap rows and lx above the well over its vout points)
+     - Partly met. The non-overlap stays 6.78 to 9.30, 8.73 to 13.11 and 5.92 to 7.75 ns (tt,
+       ss_cold, ff_hot), and MP's substrate charge falls to 0.19 to 1.68 pC a period, but lx
+       still rises 0.56 to 0.59 V above the well at vout of 1.2 V and below (pending,
+       mp_well_overshoot).
