@@ -2,7 +2,7 @@
 
 retimedrectifier is a PWM switching rectifier for the receiver of a 500 kHz near-field wireless
 power link, on SKY130. A cross-coupled MOS bridge rectifies the resonator voltage V2 into vrect,
-and an external inductor L with two switches (MN to vss, MP to vout) forms a boost stage that
+and an external inductor L with two switches (MN to pgnd, MP to vout) forms a boost stage that
 restarts at every zero crossing of V2. Two transistor-level phase synchronizers find those
 crossings, a ramp started by them sets MN's on-time, and the duty cycle D sets
 M(D) = VOUT/VPEAK, ideally 2/(pi (1 - D)). Because the inductor current follows abs(V2), the
@@ -12,20 +12,26 @@ peak-detection bridge stays near 0.6, and no DC-DC converter has to follow.
 ```
  TX --C1--L1 )k=0.5( L2 --+-- ac_p --+-----------+ vrect    L (board)   lx
                           C2         |  bridge   |--------^^^^^^------+---- MP ----+-- vout -- CL, RL
-                          +-- ac_n --+-----------+                    |            |
-                                |       |                             MN          drive: deadtime,
-                             sync_p  sync_n  (core)                   |           shifter, drivers
-                                |       |                            vss              ^
-                              ps_p    ps_n --> one-shots, latch, ramp CC, E1 --> pwm -+
-                                                  ^         |
-                                                  |   pwm_comparator (core) <-- vd
-                                               pwm_en      vref, ibias
-                                                  |
-                              sequencer (rtl/sequencer.sv) <-- clk, rst_n, ps_p
+                          +-- ac_n --+-----------+                    |  (well sw) |
+                                |       |   freewheel vrect-pgnd      MN          ovp (trip 5.15 V)
+                             sync_p  sync_n  (core)                   |            |
+                                |       |                            pgnd      drive: deadtime,
+                              ps_p    ps_n --> one-shots, latch, ramp CC, E1 --> shifter, drivers,
+                                |                 ^         |                 forward and reverse
+                                |              enable  pwm_comparator (core)  decisions of MP
+                                |                 |          ^ vd, vref, ibias
+                   sequencer (rtl/sequencer.sv) --+-- pwm_en (through ovp)
+                       clk, rst_n
 ```
 
-The start-up sequencer (rtl/sequencer.sv, [doc/sequencer.md](doc/sequencer.md)) holds the
-rectifier in passive-diode mode for 32 synchronizer periods after reset and then enables the PWM.
+The power path returns through pgnd (MN, the bridge's low side and its freewheel), and the
+control blocks and the substrate through vss, each on its own bond wire. At every V2 crossing a
+pgnd-referenced comparator switches a freewheel device from vrect to pgnd on while vrect is below
+pgnd, so vrect and the terminals stay near ground. MP turns on only after lx has risen above vout
+and opens near zero current, so it works as a diode in passive mode from vout = 0 and never
+returns charge from CL into the link. The start-up sequencer (rtl/sequencer.sv,
+[doc/sequencer.md](doc/sequencer.md)) holds the rectifier in passive-diode mode for 32
+synchronizer periods after reset and then enables the PWM, through the over-voltage comparator.
 A real-number SystemVerilog model (model/rectifier.sv) gives M(D), PF and efficiency from the
 block benches' figures. The user guide with pins, ranges, every row at each corner and the
 curves is the datasheet, [doc/datasheet.md](doc/datasheet.md).
@@ -38,45 +44,48 @@ schematic (sch) means the blocks' hand-written netlists, extracted (ext) means t
 is simulated from its capacitance extraction of build/gds/core.gds (written by Magic) while the
 other blocks stay schematic, model means the real-number model (model/rectifier.sv), and RTL or
 routed means the sequencer. signoff's own table marks every row of this models configuration "on
-the schematic", whatever netlist a cell was simulated from. Every figure below comes from one run
-of `.ci/run` on a clean clone with an empty HOME (`make test` on commit 3aaa79a, 8 cores,
-24.2 minutes and 138 CPU-minutes), which ended SIGNOFF OPEN for retimedrectifier and SIGNOFF
-PASS for core. The datasheet, [doc/datasheet.md](doc/datasheet.md), has the same table with the
-curves.
+the schematic", whatever netlist a cell was simulated from. The whole-circuit and block figures
+come from single `signoff sim` runs of each bench at each corner on the netlists of commit
+ecc8cf5 (d40_rl50 and d32_rl50 at tt and ss_cold with the D = 0.32 deck's earlier transmitter
+ratio, which put VPEAK 0.6 and 0.7% high). The trip, logic and flow figures come from the last
+CI run (commit 3aaa79a), because the core, the sequencer and the flow have not changed since.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.955 | 0.949 | 0.957 | ext | d40_rl50 |
-| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 126.5 mW | 81.2 mW | 184.2 mW | ext | d40_rl50 |
+| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.966 | 0.961 | 0.967 | ext | d40_rl50 |
+| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 128.8 mW | 82.6 mW | 187.6 mW | ext | d40_rl50 |
 | PWM cycles in the final ten V2 periods | 20 | 20 | 20 | 20 | ext | d40_rl50 |
-| Control current from vdd | <= 200 uA at tt | 81.6 uA | 68.7 uA | 103.9 uA | ext | d40_rl50 |
-| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.010 | 1.007 | 1.012 | ext | d40_rl50 |
-| Rectifier PCE, D = 0.40, RL = 50 ohm | | 93.9% | 93.1% | 93.9% | ext | d40_rl50 |
-| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 94.7% | 93.9% | 94.5% | ext | d32_rl50 |
-| Power factor, D = 0.32, RL = 50 ohm | | 0.967 | 0.962 | 0.968 | ext | d32_rl50 |
+| Control current from vdd | <= 200 uA at tt | 110.3 uA | 93.6 uA | 137.2 uA | ext | d40_rl50 |
+| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.015 | 1.015 | 1.017 | ext | d40_rl50 |
+| Rectifier PCE, D = 0.40, RL = 50 ohm | | 94.3% | 93.4% | 94.2% | ext | d40_rl50 |
+| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 95.0% | 94.3% | 94.8% | ext | d32_rl50 |
+| Power factor, D = 0.32, RL = 50 ohm | | 0.974 | 0.972 | 0.976 | ext | d32_rl50 |
 | M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | no figure (open) | | | ext | d60_rl150 |
-| Synchronizer lag, worst of both | <= 8 deg | 1.49 deg | 1.79 deg | 2.13 deg | ext | sync |
+| Synchronizer lag, worst of both | <= 8 deg | 1.68 deg | 3.09 deg | 2.10 deg | ext | sync |
 | Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
-| Gate non-overlap, shortest over vout | >= 3 ns | 6.51 ns | 8.30 ns | 5.67 ns | sch | deadtime |
-| Gate non-overlap, longest over vout | <= 15 ns | 9.18 ns | 12.51 ns | 7.73 ns | sch | deadtime |
-| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.54% | 2.71% | 1.14% | model, ext | model |
-| Passive periods after reset | 32 | no figure (open) | no figure (open) | 32 | ext, RTL | startup |
-| M at the end of the start-up run | >= 0.90 | no figure (open) | no figure (open) | 1.009 | ext, RTL | startup |
+| Gate non-overlap, shortest over vout | >= 3 ns | 6.78 ns | 8.73 ns | 5.92 ns | sch | deadtime |
+| Gate non-overlap, longest over vout | <= 15 ns | 9.30 ns | 13.11 ns | 7.75 ns | sch | deadtime |
+| Model VOUT against the transistors, D = 0.40 | <= 3% | MODEL_TT | MODEL_SS | MODEL_FF | model, ext | model |
+| Passive periods after reset | 32 | 32 | no figure (open) | 32 | ext, RTL | startup |
+| M at the end of the start-up run | >= 0.90 | 1.001 | no figure (open) | 1.013 | ext, RTL | startup |
 | Failed checks of the sequencer's testbench | 0 | 0 | | | RTL, model | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | Worst slack, slow corner, 5% derate | >= 0 ns | 0.863 ns | | | routed | flow |
 | Worst slack, fast corner, 5% derate | >= 0 ns | 0.107 ns | | | routed | flow |
 | Routing, DRC and antenna violations | 0 | 0 | | | routed | flow |
-| Largest V2 of the D = 0.40 run | | 2.54 V | 2.07 V | 3.13 V | ext | d40_rl50 |
-| Power factor, stretch | >= 0.97 at tt | 0.955 (missed) | | | ext | d40_rl50 |
-| PCE at D = 0.32, stretch | >= 85% at tt | 94.7% | | | ext | d32_rl50 |
+| Lowest of vrect, ac_p, ac_n against vss, D = 0.40 run | | -0.130 V | -0.434 V | -0.143 V | ext | d40_rl50 |
+| Most negative IL, D = 0.40 run | | -8.4 mA | -7.8 mA | -9.1 mA | ext | d40_rl50 |
+| Largest V2 of the D = 0.40 run | | 2.55 V | 2.05 V | 3.07 V | ext | d40_rl50 |
+| Power factor, stretch | >= 0.97 at tt | 0.966 (missed) | | | ext | d40_rl50 |
+| PCE at D = 0.32, stretch | >= 85% at tt | 95.0% | | | ext | d32_rl50 |
 
-The start-up bench stops in passive mode at tt and ss_cold before the first MN pulse and prints
-no figure there. The D = 0.60 run at tt (d60_rl150) went through its 100 us and printed no
-figure, because its vout still drifted by 2.1% between the last two windows at VPEAK = 2.18 V.
-The three planted faults of this configuration (tests/faults/deadtime_short.patch,
-deadtime_slow_mn_report.patch and sequencer_count.patch) were caught in the same run, and the
-layout fault (tests/faults/mim_top_via.patch) in signoff/core.toml.
+The start-up bench at ss_cold stops at 4.66 us, in its bench start, where the high side drops
+out before V2's crossing while its gate compensation is still settling and vrect falls to
+-0.26 V before the freewheel's decision. The lowest junction voltage at ss_cold (-0.43 V) comes in
+the same bench start of the D = 0.40 run, while V2 is still about 0.4 V; from the first
+microseconds on it stays above -0.20 V. The D = 0.60 run at tt goes through its 100 us but its
+VPEAK reads 2.16 V and vout still drifts by 2.2%, so it prints no M. All three stand in the open
+items.
 
 Only a run of `signoff run` that ends with **SIGNOFF PASS** is signed off. The rectifier is not:
 every row that is not met yet, and every part that is not built, stands in
@@ -98,8 +107,8 @@ packages that are missing, and install the Python modules from PyPI where they a
 
 | Command | What it does |
 |---|---|
-| `make main` | Draws the core and simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner, with the core extracted, and prints its figures (about 5 minutes on one core). `make main CORNER=ss_cold` picks another corner. |
-| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this, in 24.2 minutes on 8 cores (138 CPU-minutes). |
+| `make main` | Draws the core and simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner, with the core extracted, and prints its figures (about 15 minutes on a free core: the runs of this revision take about 9 CPU-seconds a simulated microsecond). `make main CORNER=ss_cold` picks another corner. |
+| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this (time in the closing section below). |
 
 Other targets write records that CI does not run:
 
@@ -119,13 +128,14 @@ Other targets write records that CI does not run:
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| ac_p, ac_n | inout | -0.8 to 5.0 V | resonator terminals, V2 = V(ac_p) - V(ac_n) |
+| ac_p, ac_n | inout | -0.3 to 5.0 V | resonator terminals, V2 = V(ac_p) - V(ac_n) |
 | vrect | output | power | bridge output, to the external L |
 | lx | inout | power | switch node, the other end of L |
-| vout | output | at most 5.0 V | output to CL and RL |
-| vss | ground | | one ground for power and control |
+| vout | output | at most 5.5 V with lx's overshoot | output to CL and RL; ovp blanks MN above 5.15 V and releases at 5.06 V |
+| pgnd | ground | | power ground: MN, the bridge's low side and its freewheel, on its own bond wire |
+| vss | ground | | control ground and substrate, on its own bond wire, joined to pgnd on the board only |
 | vdd | supply | 1.62 to 1.98 V | control supply |
-| vdrv | supply | equal to vdd | MN driver supply, kept apart so that gate charge stays out of vdd |
+| vdrv | supply | equal to vdd | supply of MN's driver and the freewheel's comparator, decoupled on chip to pgnd (220 pF) so that gate charge stays out of vdd |
 | vd | input | 0 to 0.48 V | duty control, D = vd / vref plus fixed delays |
 | vref | input | 0.8 V | ramp full scale |
 | ibias | input | 10 uA into the pin | bias reference |

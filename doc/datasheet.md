@@ -9,18 +9,25 @@ resonator sees a near-resistive load with a power factor of at least 0.90.
 ## How it works
 
 A cross-coupled MOS bridge rectifies V2 into vrect. An external inductor L runs from vrect to the
-switch node lx, where MN switches lx to vss and MP passes the inductor current to vout. Together
-they form a boost stage that restarts at every zero crossing of V2.
+switch node lx, where MN switches lx to pgnd and MP passes the inductor current to vout. Together
+they form a boost stage that restarts at every zero crossing of V2. The power path returns through
+pgnd, the control blocks and the substrate through vss, and the two grounds meet on the board.
 
 Two phase synchronizers find the crossings, one for each half cycle. Each holds a capacitor at a
 diode-connected threshold while charge accumulates, and a mirrored pair trips when its input rises
 past that threshold. Each edge of ps_p or ps_n sets the PWM latch and starts a ramp of
 VREF per 1 us. MN conducts until the two-stage PWM comparator finds the ramp at vd, so
-D = vd/vref plus about 20 ns of fixed delay at tt (vd = 0.305 V gives D = 0.40). A
-non-overlap generator, a level shifter and tapered drivers turn MN and MP on in turn. MP's gate and its well are driven from max(vout, vdd), so MP is
-controlled from vout = 0, and a reverse-current comparator turns MP off once lx falls below vout,
-so that CL cannot drive charge back into the resonator. It acts 26 to 42 ns after the current
-reverses (reverse bench), which lets up to 32 mA flow back for that time.
+D = vd/vref plus about 20 ns of fixed delay at tt (vd = 0.29 V gives D = 0.40). A
+non-overlap generator, a level shifter and tapered drivers turn MN and MP on in turn.
+
+Near each crossing the bridge's channels run out of gate drive while L still carries current.
+A comparator referenced to pgnd then switches a 4000 um freewheel device from vrect to pgnd fully
+on, so vrect stays within about 0.15 V of ground and no substrate junction conducts, and switches
+it off once the bridge takes the current back. MP's gate and its well are driven from
+max(vout, vdd), so MP is controlled from vout = 0. MP turns on after MN only once lx has risen
+about 0.5 V above vout, and a zero-current comparator opens it within 18 ns of IL's zero, so CL
+never drives charge back into the resonator (reverse bench: at most 6.6 mA of reverse current).
+An over-voltage comparator on vout clears the PWM above 5.15 V and releases it at 5.06 V.
 
 With a loss resistance R in the power path (bridge, switches, L's DCR and bond wires),
 
@@ -33,7 +40,7 @@ which is 2/(pi (1 - D)) for a lossless stage: 1.0 at D = 0.363 and 1.59 at D = 0
 | Mode | pwm_en | MN | MP | M |
 |---|---|---|---|---|
 | Passive diode | 0 | off | on only while lx is above vout | about 2/pi, less the bridge drop |
-| PWM | 1 | on for D of each half period, from each synchronizer edge | on from MN's turn-off until IL reaches zero or the next edge | M(D) |
+| PWM | 1 | on for D of each half period, from each synchronizer edge | on after MN's turn-off once lx is above vout, off near IL's zero | M(D) |
 
 After reset the start-up sequencer (rtl/sequencer.sv) holds pwm_en low for exactly 32
 synchronizer periods (64 us), counted on ps_p, and then raises it. The first MN pulse starts at
@@ -41,25 +48,26 @@ the next synchronizer edge. When no ps_p edge arrives for 80 clocks of its 10 MH
 V2 periods), it clears pwm_en and counts again.
 
 Note these limits of the present revision, each with its runs in the open items:
-- The reverse-current comparator takes its bias from vout and needs about 1.2 V there. Passive
-  mode started from vout = 0 therefore charges CL only slowly (0.28 V after 64 us at tt), so the
-  IP expects CL to be charged above about 1.2 V before the sequencer hands over to the PWM.
-- After a link loss the synchronizers keep firing on the decaying V2 for about 30 us, so the
-  sequencer does not return to passive mode, and lx falls to -0.56 V after each MN pulse.
-- The over-voltage comparator (spice/ovp.spice) is built and benched but not yet in the top
-  level, so vd must keep VOUT below 5.0 V: at D = 0.60 and VPEAK = 3.0 V VOUT reaches 5.2 V.
+- At ss_cold the start-up bench stops in its first microseconds, while the transmitter ramps up
+  and the high side's gate compensation is still settling, and the same bench start takes the
+  terminals to -0.43 V in the D = 0.40 run.
+- lx rises up to 0.59 V above MP's well at MN's turn-off with vout at 1.2 V or below, against the
+  plan's 0.3 V.
+- Several 1.8 V devices of MP's drive and MN's driver see 2.0 to 2.4 V at ff_hot at the switch
+  edges, against 1.98 V.
 
 ## Pins
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| ac_p, ac_n | inout | -0.8 to 5.0 V | resonator terminals, V2 = V(ac_p) - V(ac_n) |
+| ac_p, ac_n | inout | -0.3 to 5.0 V | resonator terminals, V2 = V(ac_p) - V(ac_n) |
 | vrect | output | power | bridge output, to the external L |
 | lx | inout | power | switch node, the other end of L |
-| vout | output | at most 5.0 V | output to CL and RL |
-| vss | ground | | one ground for power and control |
+| vout | output | at most 5.5 V with lx's overshoot | output to CL and RL |
+| pgnd | ground | | power ground: MN, the bridge's low side and its freewheel |
+| vss | ground | | control ground and substrate, joined to pgnd on the board only |
 | vdd | supply | 1.62 to 1.98 V | control supply |
-| vdrv | supply | equal to vdd | MN driver supply, kept apart so that gate charge stays out of vdd |
+| vdrv | supply | equal to vdd | supply of MN's driver and the freewheel's comparator, decoupled on chip to pgnd |
 | vd | input | 0 to 0.48 V | duty control, D = vd/vref plus fixed delays |
 | vref | input | 0.8 V | ramp full scale |
 | ibias | input | 10 uA into the pin | bias reference for every block |
@@ -84,7 +92,7 @@ The sequencer is a separate digital block with its own pins:
 | vdd, vdrv | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -20 | 27 | 85 | C |
 | vd | 0 | | 0.48 | V |
-| VOUT | | | 5.0 | V |
+| VOUT | | | 5.15 (ovp trip) | V |
 
 ## Board parts
 
@@ -95,54 +103,59 @@ The IP needs these parts outside the die. The testbenches model them in benches/
 | L | 4.7 uH, 0.1 ohm DCR | between vrect and lx; sets the inductor current near zero at each crossing |
 | CL | 1 uF, 10 mohm ESR | on vout |
 | L2, C2 | 4.48 uH (Q = 20), 22 nF | receiver resonator, with C2 across the coil |
-| Bond wires | 1 nH, 30 mohm | on every power pad |
+| Bond wires | 1 nH, 30 mohm | on every power and supply pad (vdd, vdrv, pgnd, vss) |
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME (`make test` on commit 3aaa79a, 8 cores, 24.2 minutes and 138 CPU-minutes), which ended SIGNOFF OPEN for retimedrectifier and SIGNOFF PASS for core.
-The rows' limits are the specification's. The Source column says where a figure comes from:
-sch means the blocks' hand-written netlists, ext means that the drawn core is simulated from its
-capacitance extraction while the other blocks stay schematic, model means the real-number model,
-and RTL or routed means the sequencer. You can run any bench alone with
-`signoff sim signoff/retimedrectifier.toml BENCH --corner CORNER`.
+The whole-circuit and block figures come from single `signoff sim` runs of each bench at each
+corner on the netlists of commit ecc8cf5 (d40_rl50 and d32_rl50 at tt and ss_cold with the
+D = 0.32 deck's earlier transmitter ratio, which put VPEAK 0.6 and 0.7% high). The trip, logic
+and flow figures come from the last CI run before it (commit 3aaa79a), because the core, the
+sequencer and the flow have not changed since. The rows' limits are the specification's. The
+Source column says where a figure comes from: sch means the blocks' hand-written netlists, ext
+means that the drawn core is simulated from its capacitance extraction while the other blocks
+stay schematic, model means the real-number model, and RTL or routed means the sequencer. You can
+run any bench alone with `signoff sim signoff/retimedrectifier.toml BENCH --corner CORNER`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.955 | 0.949 | 0.957 | ext | d40_rl50 |
-| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 126.5 mW | 81.2 mW | 184.2 mW | ext | d40_rl50 |
+| Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.966 | 0.961 | 0.967 | ext | d40_rl50 |
+| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 128.8 mW | 82.6 mW | 187.6 mW | ext | d40_rl50 |
 | PWM cycles in the final ten V2 periods | 20 | 20 | 20 | 20 | ext | d40_rl50 |
-| Control current from vdd | <= 200 uA at tt | 81.6 uA | 68.7 uA | 103.9 uA | ext | d40_rl50 |
-| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.010 | 1.007 | 1.012 | ext | d40_rl50 |
-| Rectifier PCE, D = 0.40, RL = 50 ohm | | 93.9% | 93.1% | 93.9% | ext | d40_rl50 |
-| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 94.7% | 93.9% | 94.5% | ext | d32_rl50 |
-| Power factor, D = 0.32, RL = 50 ohm | | 0.967 | 0.962 | 0.968 | ext | d32_rl50 |
+| Control current from vdd | <= 200 uA at tt | 110.3 uA | 93.6 uA | 137.2 uA | ext | d40_rl50 |
+| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.015 | 1.015 | 1.017 | ext | d40_rl50 |
+| Rectifier PCE, D = 0.40, RL = 50 ohm | | 94.3% | 93.4% | 94.2% | ext | d40_rl50 |
+| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 95.0% | 94.3% | 94.8% | ext | d32_rl50 |
+| Power factor, D = 0.32, RL = 50 ohm | | 0.974 | 0.972 | 0.976 | ext | d32_rl50 |
 | M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | no figure (open) | | | ext | d60_rl150 |
-| Synchronizer lag, worst of both | <= 8 deg | 1.49 deg | 1.79 deg | 2.13 deg | ext | sync |
+| Synchronizer lag, worst of both | <= 8 deg | 1.68 deg | 3.09 deg | 2.10 deg | ext | sync |
 | Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
-| Gate non-overlap, shortest over vout | >= 3 ns | 6.51 ns | 8.30 ns | 5.67 ns | sch | deadtime |
-| Gate non-overlap, longest over vout | <= 15 ns | 9.18 ns | 12.51 ns | 7.73 ns | sch | deadtime |
-| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.54% | 2.71% | 1.14% | model, ext | model |
-| Passive periods after reset | 32 | no figure (open) | no figure (open) | 32 | ext, RTL | startup |
-| M at the end of the start-up run | >= 0.90 | no figure (open) | no figure (open) | 1.009 | ext, RTL | startup |
+| Gate non-overlap, shortest over vout | >= 3 ns | 6.78 ns | 8.73 ns | 5.92 ns | sch | deadtime |
+| Gate non-overlap, longest over vout | <= 15 ns | 9.30 ns | 13.11 ns | 7.75 ns | sch | deadtime |
+| Model VOUT against the transistors, D = 0.40 | <= 3% | MODEL_TT | MODEL_SS | MODEL_FF | model, ext | model |
+| Passive periods after reset | 32 | 32 | no figure (open) | 32 | ext, RTL | startup |
+| M at the end of the start-up run | >= 0.90 | 1.001 | no figure (open) | 1.013 | ext, RTL | startup |
 | Failed checks of the sequencer's testbench | 0 | 0 | | | RTL, model | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | Worst slack, slow corner, 5% derate | >= 0 ns | 0.863 ns | | | routed | flow |
 | Worst slack, fast corner, 5% derate | >= 0 ns | 0.107 ns | | | routed | flow |
 | Routing, DRC and antenna violations | 0 | 0 | | | routed | flow |
-| Largest V2 of the D = 0.40 run | | 2.54 V | 2.07 V | 3.13 V | ext | d40_rl50 |
-| Power factor, stretch | >= 0.97 at tt | 0.955 (missed) | | | ext | d40_rl50 |
-| PCE at D = 0.32, stretch | >= 85% at tt | 94.7% | | | ext | d32_rl50 |
+| Lowest of vrect, ac_p, ac_n against vss, D = 0.40 run | | -0.130 V | -0.434 V | -0.143 V | ext | d40_rl50 |
+| Most negative IL, D = 0.40 run | | -8.4 mA | -7.8 mA | -9.1 mA | ext | d40_rl50 |
+| Largest V2 of the D = 0.40 run | | 2.55 V | 2.05 V | 3.07 V | ext | d40_rl50 |
+| Power factor, stretch | >= 0.97 at tt | 0.966 (missed) | | | ext | d40_rl50 |
+| PCE at D = 0.32, stretch | >= 85% at tt | 95.0% | | | ext | d32_rl50 |
 
-The start-up bench stops in passive mode at tt and ss_cold before the first MN pulse, so it
-prints no figure there, and the D = 0.60 run at tt goes through its 100 us without settling, so
-it prints no M. Both stand in the open items below. The sequencer's figures come from its RTL in
-Icarus and from the flow's routed layout, timed by OpenSTA with the flow's extracted parasitics.
-The largest V2 of any CI run is 4.21 V, in passive mode in the start-up run at ff_hot.
+The start-up bench at ss_cold and the D = 0.60 run at tt print no figure (see the README and the
+open items). The sequencer's figures come from its RTL in Icarus and from the flow's routed
+layout, timed by OpenSTA with the flow's extracted parasitics. The largest V2 of any row run is
+4.30 V, in passive mode in the start-up run at ff_hot.
 
 ## Curves
 
 The model's curves take each corner's parameters from the block benches (bridge, switches,
-deadtime, ramp and syncblock, schematic) and come from `make model-curves`, which also writes
+deadtime, ramp and syncblock, schematic) of the previous revision, before the switched freewheel
+and the forward decision, and come from `make model-curves`, which also writes
 the tables in [model-results.md](model-results.md). M(D) describes a stage in continuous
 conduction. At RL = 150 ohm most points leave it, so the real M there is higher than the curve
 (the table marks those points).
@@ -154,7 +167,8 @@ conduction. At RL = 150 ohm most points leave it, so the real M there is higher 
 ![PCE from the model](model-pce.png)
 
 The waveforms around a V2 crossing come from `make plots` (bench crossing, D = 0.40,
-RL = 50 ohm, tt, core extracted, the last two V2 periods of a 100 us run). IL follows abs(V2)
+RL = 50 ohm, tt, core extracted, the last two V2 periods of a 100 us run), run on the previous
+revision and not yet repeated. IL follows abs(V2)
 and returns to near zero at each crossing, so the link current i2 stays in phase with V2.
 Each synchronizer edge comes 8 to 10 ns after its crossing (about 1.6 deg).
 
