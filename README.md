@@ -65,9 +65,9 @@ CI run (commit 3aaa79a), because the core, the sequencer and the flow have not c
 | Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
 | Gate non-overlap, shortest over vout | >= 3 ns | 6.78 ns | 8.73 ns | 5.92 ns | sch | deadtime |
 | Gate non-overlap, longest over vout | <= 15 ns | 9.30 ns | 13.11 ns | 7.75 ns | sch | deadtime |
-| Model VOUT against the transistors, D = 0.40 | <= 3% | MODEL_TT | MODEL_SS | MODEL_FF | model, ext | model |
+| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.40% | 2.72% | 1.09% | model, ext | model |
 | Passive periods after reset | 32 | 32 | no figure (open) | 32 | ext, RTL | startup |
-| M at the end of the start-up run | >= 0.90 | 1.001 | no figure (open) | 1.013 | ext, RTL | startup |
+| M at the end of the start-up run | >= 0.90 | 0.999 | no figure (open) | 1.013 | ext, RTL | startup |
 | Failed checks of the sequencer's testbench | 0 | 0 | | | RTL, model | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | Worst slack, slow corner, 5% derate | >= 0 ns | 0.863 ns | | | routed | flow |
@@ -79,13 +79,12 @@ CI run (commit 3aaa79a), because the core, the sequencer and the flow have not c
 | Power factor, stretch | >= 0.97 at tt | 0.966 (missed) | | | ext | d40_rl50 |
 | PCE at D = 0.32, stretch | >= 85% at tt | 95.0% | | | ext | d32_rl50 |
 
-The start-up bench at ss_cold stops at 4.66 us, in its bench start, where the high side drops
-out before V2's crossing while its gate compensation is still settling and vrect falls to
--0.26 V before the freewheel's decision. The lowest junction voltage at ss_cold (-0.43 V) comes in
-the same bench start of the D = 0.40 run, while V2 is still about 0.4 V; from the first
-microseconds on it stays above -0.20 V. The D = 0.60 run at tt goes through its 100 us but its
-VPEAK reads 2.16 V and vout still drifts by 2.2%, so it prints no M. All three stand in the open
-items.
+The start-up bench at ss_cold runs its 130 us but prints no figure: ps_n fires about 60 ns early
+in the first microseconds, where V2 is near 0.1 V and both terminals float above vss, and MN's
+duty at the end reads 0.4065. The lowest junction voltage at ss_cold (-0.43 V) comes in the bench
+start of the D = 0.40 run, while V2 is still about 0.4 V; from the first microseconds on it stays
+above -0.20 V. The D = 0.60 run at tt goes through its 100 us but its VPEAK reads 2.16 V and vout
+still drifts by 2.2%, so it prints no M. All three stand in the open items.
 
 Only a run of `signoff run` that ends with **SIGNOFF PASS** is signed off. The rectifier is not:
 every row that is not met yet, and every part that is not built, stands in

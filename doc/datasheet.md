@@ -48,9 +48,9 @@ the next synchronizer edge. When no ps_p edge arrives for 80 clocks of its 10 MH
 V2 periods), it clears pwm_en and counts again.
 
 Note these limits of the present revision, each with its runs in the open items:
-- At ss_cold the start-up bench stops in its first microseconds, while the transmitter ramps up
-  and the high side's gate compensation is still settling, and the same bench start takes the
-  terminals to -0.43 V in the D = 0.40 run.
+- At ss_cold the start-up bench counts an early ps_n edge in its first microseconds, where V2 is
+  near 0.1 V and no bridge channel holds the terminals, and the bench start of the D = 0.40 run
+  takes the terminals to -0.43 V against vss while V2 is still small.
 - lx rises up to 0.59 V above MP's well at MN's turn-off with vout at 1.2 V or below, against the
   plan's 0.3 V.
 - Several 1.8 V devices of MP's drive and MN's driver see 2.0 to 2.4 V at ff_hot at the switch
@@ -132,9 +132,9 @@ run any bench alone with `signoff sim signoff/retimedrectifier.toml BENCH --corn
 | Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
 | Gate non-overlap, shortest over vout | >= 3 ns | 6.78 ns | 8.73 ns | 5.92 ns | sch | deadtime |
 | Gate non-overlap, longest over vout | <= 15 ns | 9.30 ns | 13.11 ns | 7.75 ns | sch | deadtime |
-| Model VOUT against the transistors, D = 0.40 | <= 3% | MODEL_TT | MODEL_SS | MODEL_FF | model, ext | model |
+| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.40% | 2.72% | 1.09% | model, ext | model |
 | Passive periods after reset | 32 | 32 | no figure (open) | 32 | ext, RTL | startup |
-| M at the end of the start-up run | >= 0.90 | 1.001 | no figure (open) | 1.013 | ext, RTL | startup |
+| M at the end of the start-up run | >= 0.90 | 0.999 | no figure (open) | 1.013 | ext, RTL | startup |
 | Failed checks of the sequencer's testbench | 0 | 0 | | | RTL, model | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | Worst slack, slow corner, 5% derate | >= 0 ns | 0.863 ns | | | routed | flow |

@@ -490,6 +490,17 @@ vout's release (30 us). The link's envelope builds with a time constant of about
 d40_rl50 and 2.82 V in d32_rl50 at tt. Withdrawn. Fix: the transmitter ratios of the D = 0.40
 and D = 0.32 decks are 2% lower.
 
+**Start-up bench stalled at ss_cold in its bench start.** With the held vout on a 6 us ramp, the
+start-up bench at ss_cold stopped at 4.66 us with the time step at 2.5e-21 s at pgnd. The held
+vout (1.1 V) was far below V2's first peaks (2.15 V), so 61 mA flowed through L in passive mode
+while the high side's gate compensation had not settled yet. The high side then dropped out with
+ac_n still 0.63 V up, vrect fell at about 70 mV/ns and reached -0.26 V before the freewheel's
+decision, which takes about 5 ns at ss_cold. Fix: the held vout reaches its passive-mode value
+within 1 us, which MP's forward-only conduction makes safe. The run then went through its 130 us
+at every corner with the lowest junction voltage at -0.18 to -0.24 V. At ss_cold it still prints
+no figure: ps_n fires about 60 ns early at 1.94 us, where V2 is near 0.1 V and both terminals
+float about 0.1 V above vss, and MN's duty at the end reads 0.4065. Open.
+
 **One synchronizer edge a period under a growing input.** The three ps_p edges in one half
 period that the start-up bench found at ss_cold came with the stall's crossing. The synchronizer
 alone, under a half-wave input whose amplitude grows from zero to VPEAK over 12 us, gives exactly
