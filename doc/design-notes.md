@@ -787,6 +787,17 @@ those two points: a probe source added to the d40_rl50 body (IL from a B source)
 6.8 us too, and wiring in the ovp comparator stopped d32_rl50 at 68.8 us. Open
 (event_runs_stall).
 
+**Event runs with the switched freewheel.** With the switched freewheel, the forward decision
+and ovp in the top level, every event run of `make events` reaches its end: the start-up from
+vout = 0 at tt, ss_cold and ff_hot (140 us), the reset from D = 0.40 at tt (80 us), the reset at
+full output (54 us) and the link loss at ff_hot. The lowest junction voltage of any of them is
+-0.27 V (start-up at ff_hot) and the most negative IL -9.6 mA (link loss). What they still show
+is in doc/protection-results.md and the open items: after the reset at full output MP stays off
+as a diode should, so the link is left unloaded and V2 rises to 6.13 V, which makes the clamp
+necessary; passive mode from vout = 0 leaves vout at 0.34 V (tt) and 0.03 V (ss_cold) after
+64 us, which the reverse bench's passive case did not show; lx falls to -0.505 V after an MN
+pulse during the link loss.
+
 ## Measures, stress ratings and ovp levels
 
 **A save card in the run file dropped V2 from bare decks.** The whole-run figures vrect_min_v
