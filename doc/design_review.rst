@@ -104,10 +104,10 @@ now; every figure there names the bench and corner that made it.
      - A shunt clamp on each AC terminal above about 4.5 V, and the synchronizer input through
        a g5v0d10v5 series NMOS with its gate at vdd.
      - reset and start-up runs at ff_hot
-     - Series device built. The reset from D = 0.40 at tt (make events) reads 4.47 V at most on
-       V2. The runs where V2 can go highest, the reset at full output and the start-up at
-       ff_hot, stop at V2 crossings before they show it, so the clamp is neither built nor ruled
-       out (pending).
+     - Series device built. With the switched freewheel every event run goes through (make
+       events). The reset from D = 0.40 at tt peaks at 4.39 V on V2 and the start-up at ff_hot at
+       4.20 V, but after the reset at full output V2 rises to 6.13 V and is still rising, so the
+       clamp is needed and not built yet (pending, clamp).
    * - 10
      - After a link loss MP stayed on, vout fed back through L and the bridge, and lx went to
        -0.7 V when MP opened.
@@ -118,9 +118,10 @@ now; every figure there names the bench and corner that made it.
      - MP's reverse-current comparator is built (reverse bench): it turns MP off 26 to 42 ns
        after IL crosses zero, against 20 ns (pending). The link-loss run at ff_hot (make events)
        shows that the synchronizers keep firing on V2 down to 0.07 V, 29.5 us after the loss,
-       so a timer reset by each edge would not act and pwm_en never falls. After each MN pulse
-       MP turns on into reverse current (IL to -20.9 mA) and lx falls to -0.556 V against
-       -0.3 V (pending).
+       so a timer reset by each edge would not act. With the forward decision of this revision
+       MP no longer turns on into reverse current (IL no lower than -9.6 mA), and MN stops 0.5 us
+       after the last edge, but lx still falls to -0.505 V after an MN pulse, against -0.3 V
+       (pending, missing_edge_timer).
    * - 11
      - 14 mV per synchronizer gives 19.8 mV for the pair, so 30 samples of a design on budget
        fail the 20 mV sigma about 43% of the time.
@@ -296,7 +297,9 @@ now; every figure there names the bench and corner that made it.
      - The comparator's decisions work from vout = 0 and MP conducts only forward current.
      - reverse bench, passive case from vout = 0; the start-up from vout = 0 (make events)
      - Built. In the reverse bench's passive case vout rises from 0 to 1.79, 1.74 and 1.84 V in
-       eight half periods with one MP turn-on each (tt, ss_cold, ff_hot).
+       eight half periods with one MP turn-on each (tt, ss_cold, ff_hot). In the whole circuit's
+       start-up from vout = 0 (make events) passive mode still leaves vout at 0.34 V (tt) and
+       0.03 V (ss_cold) after 64 us (pending, passive_mode_from_zero).
    * - 28
      - MP turns on after every MN pulse whatever the current, so IL reverses to -11.5 to -13.9 mA
        before the next synchronizer edge turns MP off, and after a link loss MP turns on into
