@@ -10,21 +10,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import protect  # noqa: E402
-
-failures = []
-
-
-def expect(name, value, target, tolerance):
-    ok = value is not None and abs(value - target) <= tolerance
-    print("%s %s: %s, expected %s" % ("pass" if ok else "FAIL", name, value, target), flush=True)
-    if not ok:
-        failures.append(name)
-
-
-def expect_true(name, condition):
-    print("%s %s" % ("pass" if condition else "FAIL", name), flush=True)
-    if not condition:
-        failures.append(name)
+from expectations import expect, expect_true, failures  # noqa: E402
 
 
 def pulses(time, starts, widths, high=1.8):

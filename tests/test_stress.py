@@ -10,8 +10,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import stress  # noqa: E402
+from expectations import expect, expect_true, failures  # noqa: E402
 
-failures = []
 
 NETLIST = """* Stress ratings test netlist
 .subckt switches lx vout gn gp pgnd vss
@@ -29,19 +29,6 @@ Rwire vout_int vout 0.02
 .ends rectifier
 Xdut lx vout pgnd vss vdd vdrv rectifier
 """
-
-
-def expect(name, value, target, tolerance):
-    ok = value is not None and abs(value - target) <= tolerance
-    print("%s %s: %s, expected %s" % ("pass" if ok else "FAIL", name, value, target), flush=True)
-    if not ok:
-        failures.append(name)
-
-
-def expect_true(name, condition):
-    print("%s %s" % ("pass" if condition else "FAIL", name), flush=True)
-    if not condition:
-        failures.append(name)
 
 
 def worst(pairs):
