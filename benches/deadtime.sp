@@ -63,10 +63,11 @@ Vthsource thsource 0 2.5
 Ithp thp 0 2u
 XTHP thp thp thsource thsource sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Integrate by gear
-* The trapezoidal rule rang on the floating stack nodes of the logic, which read up to 4.3 V
-* across a 1.8 V device, and that swing vanished under gear.
-.option method=gear
+* Integrate by the trapezoidal rule
+* Gear integration removed a ringing of the logic's floating stack nodes that the trapezoidal rule
+* shows (up to 4.3 V across a 1.8 V device before the stacks were reordered), but with gear the
+* planted overlap fault stopped at ff_hot on its 1.5 A shoot-through (time step 2.5e-22 s), so
+* the fault gave no figure. The trapezoidal rule gives both rows within 0.06 ns of gear.
 
 .control
 set num_threads=1

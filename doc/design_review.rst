@@ -408,7 +408,7 @@ now; every figure there names the bench and corner that made it.
      - A level decision at lx about 0.5 V above vout in parallel with the MN-off report, with the
        well switch driven from the same decision.
      - deadtime bench (non-overlap rows and lx above the well over its vout points)
-     - Partly met. The non-overlap stays 6.78 to 9.30, 8.73 to 13.11 and 5.92 to 7.75 ns (tt,
+     - Partly met. The non-overlap stays 6.80 to 9.36, 8.77 to 13.14 and 5.94 to 7.74 ns (tt,
        ss_cold, ff_hot), and MP's substrate charge falls to 0.19 to 1.68 pC a period, but lx
        still rises 0.56 to 0.59 V above the well at vout of 1.2 V and below (pending,
        mp_well_overshoot).

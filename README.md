@@ -63,8 +63,8 @@ CI run (commit 3aaa79a), because the core, the sequencer and the flow have not c
 | M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | no figure (open) | | | ext | d60_rl150 |
 | Synchronizer lag, worst of both | <= 8 deg | 1.68 deg | 3.09 deg | 2.10 deg | ext | sync |
 | Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
-| Gate non-overlap, shortest over vout | >= 3 ns | 6.78 ns | 8.73 ns | 5.92 ns | sch | deadtime |
-| Gate non-overlap, longest over vout | <= 15 ns | 9.30 ns | 13.11 ns | 7.75 ns | sch | deadtime |
+| Gate non-overlap, shortest over vout | >= 3 ns | 6.80 ns | 8.77 ns | 5.94 ns | sch | deadtime |
+| Gate non-overlap, longest over vout | <= 15 ns | 9.36 ns | 13.14 ns | 7.74 ns | sch | deadtime |
 | Model VOUT against the transistors, D = 0.40 | <= 3% | 1.40% | 2.72% | 1.09% | model, ext | model |
 | Passive periods after reset | 32 | 32 | no figure (open) | 32 | ext, RTL | startup |
 | M at the end of the start-up run | >= 0.90 | 0.999 | no figure (open) | 1.013 | ext, RTL | startup |

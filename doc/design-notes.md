@@ -416,6 +416,14 @@ more low-side width, not simulated yet.
 loop drains about 40% less charge a cycle, and the bridge needs about 20 cycles to settle at ss
 devices with low passives, against 6 at ss_cold (crossing runs). Open.
 
+**Planted overlap fault stopped under gear.** With the deadtime bench integrated by gear, the
+planted fault tests/faults/deadtime_short.patch drove 1.5 A of shoot-through at vout = 4.8 V at
+ff_hot and the run stopped at 0.10 us with the time step at 2.5e-22 s, so the row gave no value
+at that corner and the fault check of a CI run failed. Fix: the deadtime bench integrates by the
+trapezoidal rule again. The clean bench then reads 6.80 to 9.36, 8.77 to 13.14 and 5.94 to
+7.74 ns (tt, ss_cold, ff_hot), within 0.06 ns of gear, and the patched copy reads -5.30 ns at
+ff_hot. The reverse and switches benches keep gear.
+
 ## Bridge crossing path
 
 The freewheel device XMF (4000 um of g5v0d10v5 from vrect to pgnd) is switched fully on by a
