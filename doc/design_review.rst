@@ -352,8 +352,9 @@ now; every figure there names the bench and corner that made it.
      - minor
      - At most 5 CPU-minutes a whole-circuit run and CI within its budget.
      - .ci/run time
-     - Open. With the switched freewheel and the new comparator a 100 us run needs about 9 CPU-
-       seconds a simulated microsecond, so CI is above its budget (README).
+     - Open. With the switched freewheel and the new comparator a 100 us run needs about 9
+       CPU-seconds a simulated microsecond, and the CI run of commit 6268e7f took 36.1 minutes and
+       230 CPU-minutes on 8 cores.
    * - 34
      - While the transmitter ramps up, a synchronizer fires more than once in a half period at
        ss_cold, so the sequencer could reach 32 too early.

@@ -47,8 +47,11 @@ routed means the sequencer. signoff's own table marks every row of this models c
 the schematic", whatever netlist a cell was simulated from. The whole-circuit and block figures
 come from single `signoff sim` runs of each bench at each corner on the netlists of commit
 ecc8cf5 (d40_rl50 and d32_rl50 at tt and ss_cold with the D = 0.32 deck's earlier transmitter
-ratio, which put VPEAK 0.6 and 0.7% high). The trip, logic and flow figures come from the last
-CI run (commit 3aaa79a), because the core, the sequencer and the flow have not changed since.
+ratio, which put VPEAK 0.6 and 0.7% high), and the deadtime figures from the run of commit
+6268e7f. The trip, logic and flow figures come from the CI run of commit 6268e7f: `.ci/run` on a
+clean clone with an empty HOME, 8 cores, 36.1 minutes and 230 CPU-minutes (user plus system), which
+ended SIGNOFF PASS for core and SIGNOFF OPEN for retimedrectifier with 15 of 18 rows and all three
+planted faults caught. The worst figure of each row in that CI run matches this table.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -107,7 +110,7 @@ packages that are missing, and install the Python modules from PyPI where they a
 | Command | What it does |
 |---|---|
 | `make main` | Draws the core and simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner, with the core extracted, and prints its figures (about 15 minutes on a free core: the runs of this revision take about 9 CPU-seconds a simulated microsecond). `make main CORNER=ss_cold` picks another corner. |
-| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this (time in the closing section below). |
+| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this: 36.1 minutes on 8 cores and 230 CPU-minutes in the CI run of commit 6268e7f. |
 
 Other targets write records that CI does not run:
 

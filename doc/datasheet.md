@@ -109,9 +109,10 @@ The IP needs these parts outside the die. The testbenches model them in benches/
 
 The whole-circuit and block figures come from single `signoff sim` runs of each bench at each
 corner on the netlists of commit ecc8cf5 (d40_rl50 and d32_rl50 at tt and ss_cold with the
-D = 0.32 deck's earlier transmitter ratio, which put VPEAK 0.6 and 0.7% high). The trip, logic
-and flow figures come from the last CI run before it (commit 3aaa79a), because the core, the
-sequencer and the flow have not changed since. The rows' limits are the specification's. The
+D = 0.32 deck's earlier transmitter ratio, which put VPEAK 0.6 and 0.7% high), and the deadtime
+figures from the run of commit 6268e7f. The trip, logic and flow figures come from the CI run of
+commit 6268e7f (a clean clone, 8 cores, 36.1 minutes and 230 CPU-minutes), whose worst figure of
+each row matches the table. The rows' limits are the specification's. The
 Source column says where a figure comes from: sch means the blocks' hand-written netlists, ext
 means that the drawn core is simulated from its capacitance extraction while the other blocks
 stay schematic, model means the real-number model, and RTL or routed means the sequencer. You can
