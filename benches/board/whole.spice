@@ -83,9 +83,9 @@ Xbond_vss vss 0 bond
 .ic v(load)=0
 
 * Hold vout on a ramp while the resonators build up
-* Stands for a start-up that has already brought CL near its operating point. The ramp is no
-* faster than the envelope of V2, so the inductor current stays forward and CL never pumps the
-* link. The bench deck sets hold_ramp.
+* Stands for a start-up that has already brought CL near its operating point. The bench deck
+* sets hold_ramp. The row decks keep the ramp no faster than the envelope of V2; the start-up deck
+* brings vout up within 1 us, which MP's forward-only conduction makes safe.
 Bhold 0 load i=(time<{settle_start})*({mstart*vpeak}*min(1, time/{hold_ramp})+v(hold_trim)-v(load))*10
 
 * Trim the held vout to where the rectifier holds it
