@@ -57,9 +57,13 @@ XSNN gnn gnp vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20
 
 * Hold the low-side gates at vcn in the operating point
 * Without a DC path the junction leakage of the switches sets the gates near 0.3 V at t = 0,
-* away from vcn.
-XDNP gnp vdd vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDNN gnn vdd vcn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* away from vcn. The first cut held them through a g5v0d10v5 NMOS with its gate at vdd, which
+* can lift a gate only to about vdd less its threshold, 0.55 V at ss_cold against vcn at 0.75 V.
+* The low side was then nearly off at small V2, both terminals floated 0.1 V above vss and the
+* synchronizers fired up to 50 ns early. 1 Mohm (tau 0.36 ms with the gate) holds the gate at vcn
+* and lets it droop by under 10 mV in a half period at 3 V.
+XDNP gnp vcn vss sky130_fd_pr__res_high_po w=0.35 l=1000
+XDNN gnn vcn vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * Freewheel path from pgnd to vrect
 * At a V2 crossing with current in L neither pair can carry it, and vrect would fall until

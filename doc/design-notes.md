@@ -640,7 +640,19 @@ stall. Open: the fix belongs in the ramp or the synchronizer, and the start-up r
 **Extra synchronizer edges in passive mode at ss_cold.** The same ss_cold run found three half
 periods without exactly one edge on each synchronizer: a ps_n edge early in the half period from
 1.11 to 1.99 us while the transmitter still ramps up, and three ps_p edges in the half period
-from 7.93 to 8.88 us. The start-up measure refuses to print in that case. Open.
+from 7.93 to 8.88 us. The start-up measure refuses to print in that case. The three ps_p edges
+went with the crossing path (see the bridge notes), and the early ps_n edge is described next.
+
+**Low-side gates below vcn at ss_cold.** With the crossing path in place, the start-up bench at
+ss_cold still counted two bad half periods, because ps_n rose 51 ns before the V2 crossing at
+1.99 us. Both terminals sat 0.1 V above vss there, with V2 only 0.32 V at its peak. The low-side
+gates rested at 0.55 V against vcn at 0.75 V, so the low side carried about 2 uA where it should
+idle at about 0.3 mA, and the synchronizers' own 2 uA bias lifted both terminals. The gates were
+held at vcn through a g5v0d10v5 NMOS with its gate at vdd, which at ss_cold can pass only vdd less
+its threshold with body effect, about 0.55 V. The refresh switches take over only once V2 swings a
+gate a threshold above vcn, above about 1.3 V of V2. Fix: each gate is held at vcn through 1 Mohm
+of res_high_po. The same run then counted 63 passive half periods with none bad, the terminals
+sat within 10 mV of vss at the first crossings, and the first MN pulse came at 64.0 us.
 
 ## Model
 
