@@ -845,3 +845,64 @@ CORNER`, schematic, vout ramped from 4.8 to 5.4 V and back at 30 mV/us) reads:
 | Hysteresis | 0.090 V | 0.096 V | 0.084 V |
 | Current from vdd | 2.96 uA | 1.67 uA | 3.45 uA |
 | Current from vout at 4.8 V | 2.14 uA | 1.96 uA | 2.37 uA |
+
+## Clamp
+
+The clamp on each AC terminal divides the terminal onto a tap (about 6.3 Mohm of res_high_po
+with a matched MIM divider beside it), compares the tap with vref in a weak-inversion NMOS pair
+on about 7 uA from vbn, and lets the pair's current pull a 250 kohm resistor down from the
+terminal. A PMOS on that resistor drives the gate of a 2000 um g5v0d10v5 shunt to pgnd. The
+drive stage and the shunt draw their current from the terminal, and only the pair's tail comes
+from vdd. The figures below are from `signoff sim benches/stress/events.toml clamp --corner
+CORNER`, schematic, with the clamp not yet in the top level.
+
+**A level from thresholds alone spreads too far.** The g5v0d10v5 thresholds at 0.1 uA per square
+are 0.55, 0.70 and 0.82 V (NMOS) and 0.75, 0.91 and 1.05 V (PMOS) at ff_hot, tt and ss_cold. A
+self-biased stack of four PMOS diodes over the shunt's threshold would put the level at 3.5 V at
+ff_hot and 5.0 V at ss_cold, which the window between 3.8 V (leakage) and 5.0 V (clamped) cannot
+hold. No such circuit was built. The clamp takes its level from vref through the divider ratio,
+and so needs vdd and ibias, which every run of the rectifier has.
+
+**A current mirror into the shunt gate leaked.** The first drive mirrored the pair's current
+200 to 1 from the terminal into the gate resistor. It multiplied the pair's off-side current too,
+and the terminal drew 16 to 35 uA at 3.8 V (tt, ff_hot). A resistor across the mirror's diode
+removed the leakage but left the mirror's input node, 500 kohm against an 800 um gate, with a
+time constant near 1 us. Fix: the pair's current goes into a 250 kohm resistor on the terminal,
+and a 24 um PMOS on it drives the gate, so no node of the drive is both large and slow.
+
+**The capacitive divider read low.** With 0.45 pF over 2.45 pF the tap reached 0.76 V on a
+4.9 V peak, where the resistor ratio gives 0.89 V, because each resistor segment's own
+capacitance to vss and the sense gate load the tap. The clamp then carried 1.6 mA at a 4.8 V
+peak, where its DC curve gives about 100 mA (link bench at tt). Fix: 2 pF on top and a bottom cap
+set by an AC run, so the ratio is flat within 1% from DC to 10 MHz at every corner.
+
+**The drive lagged the peaks.** With 400 kohm and a 5 uA tail, the terminal rose 0.3 V past the
+clamp level before the gate came up, and the shunt then pulled 300 mA out of C2 in a spike. Fix:
+250 kohm on one vbn unit, which leaves an overshoot of about 0.08 V at each clamped peak and no
+ringing.
+
+**The simulator's node resistors moved the level.** The whole-circuit testbench sets rshunt =
+1e9, which puts 1 Gohm from every node to ground. With nine divider segments those resistors took
+about 2% of the divider's current, and the 1 mA point moved from 4.45 to 4.55 V (tt). Fix: three
+long segments above the tap and one below, which leaves the shift under 1%.
+
+**The bench ran at the corner's VPEAK.** signoff appends each corner's parameters after the deck,
+and the last definition of a parameter holds, so a `.param vpeak=3.0` in a deck is overridden.
+The first clamp run at tt drove the link with 2.0 V instead of 2.4 V and read a peak of 132 mA
+where 254 mA was due. Fix: the bench gives the top of the range its own name, vpeak_top.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ac_p at 1 mA (clamp_onset_v) | 4.479 V | 4.521 V | 4.434 V |
+| Current into ac_p at 3.8 V | 1.50 uA | 1.19 uA | 1.98 uA |
+| Current into ac_p at 3.1 V | 0.571 uA | 0.509 uA | 0.754 uA |
+| Peak clamp current, unloaded link at VPEAK = 3.0 V | 254 mA | 297 mA | 206 mA |
+| ac_p at that current, DC (clamp_v_at_max) | 4.677 V | 4.674 V | 4.701 V |
+| Largest V2 in the link run | 4.711 V | 4.706 V | 4.734 V |
+| Current from vdd, both clamps | 14.3 uA | 13.0 uA | 15.3 uA |
+
+The peak current comes from the transmitter's 4 us ramp, which rings the resonators above their
+steady amplitude. Once the link has settled, each clamped peak carries about 100 to 150 mA. At
+3.1 V most of the leakage is the divider's own current. In the link run the 1.8 V devices see
+at most 1.81 V from drain to source (XSBP and XSBN at ff_hot) and vdd - vss (1.98 V) to the
+body, the tap stays below 0.89 V, and the shunt's gate rises at most 1.98 V above pgnd.
