@@ -906,3 +906,11 @@ steady amplitude. Once the link has settled, each clamped peak carries about 100
 3.1 V most of the leakage is the divider's own current. In the link run the 1.8 V devices see
 at most 1.81 V from drain to source (XSBP and XSBN at ff_hot) and vdd - vss (1.98 V) to the
 body, the tap stays below 0.89 V, and the shunt's gate rises at most 1.98 V above pgnd.
+
+The clamp was also run in the whole circuit from a scratch copy of the top level with the clamp
+wired in, which is not part of the project. In the reset at full output at tt, ac_p rose to at
+most 4.73 V and V2 to 4.76 V, against 6.13 V without the clamp. That run drives the link at the
+corner's VPEAK of 2.5 V, for the reason in the last note above. Its V2 envelope still rose by 2%
+over the last 5 us, towards the clamp level. The same run at ff_hot stopped at 8.76 us in its
+bench start, at a V2 crossing with both clamp gates below 0.09 V, and the run without the clamp
+stops in the same section at 9.76 us.
