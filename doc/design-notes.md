@@ -910,7 +910,7 @@ body, the tap stays below 0.89 V, and the shunt's gate rises at most 1.98 V abov
 The clamp was also run in the whole circuit from a scratch copy of the top level with the clamp
 wired in, which is not part of the project. In the reset at full output at tt, ac_p rose to at
 most 4.73 V and V2 to 4.76 V, against 6.13 V without the clamp. That run drives the link at the
-corner's VPEAK of 2.5 V, for the reason in the last note above. Its V2 envelope still rose by 2%
-over the last 5 us, towards the clamp level. The same run at ff_hot stopped at 8.76 us in its
-bench start, at a V2 crossing with both clamp gates below 0.09 V, and the run without the clamp
-stops in the same section at 9.76 us.
+corner's VPEAK of 2.5 V, because the corner's vpeak replaces the deck's own (see the note on the
+bench above). Its V2 envelope still rose by 2% over the last 5 us, towards the clamp level. The
+same run at ff_hot stopped at 8.76 us in its bench start, at a V2 crossing with both clamp gates
+below 0.09 V, and the run without the clamp stops in the same section at 9.76 us.
