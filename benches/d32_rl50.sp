@@ -11,6 +11,7 @@ Whole rectifier at D = 0.32, RL = 50 ohm
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
 .include spice/ovp.spice
+.include spice/clamp.spice
 
 .param dduty=0.32 rl=50 mstart=0.90 amplitude_ratio={vpeak > 2.75 ? 1.660 : (vpeak > 2.25 ? 1.665 : 1.667)} hold_ramp=6u enable_time=2u
 .include benches/board/whole.spice

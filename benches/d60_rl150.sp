@@ -11,6 +11,7 @@ Whole rectifier at D = 0.60, RL = 150 ohm
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
 .include spice/ovp.spice
+.include spice/clamp.spice
 
 .param dduty=0.60 rl=150 mstart=1.45 amplitude_ratio=1.56 hold_ramp=8u enable_time=4u
 .include benches/board/whole.spice

@@ -11,6 +11,7 @@ Start-up of the whole rectifier with the sequencer, D = 0.40, RL = 50 ohm
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
 .include spice/ovp.spice
+.include spice/clamp.spice
 
 * The bench's own enable source never rises: the sequencer drives pwm_en.
 * vout reaches its held passive-mode value within 1 us. With a 6 us ramp, the held vout stayed
@@ -27,8 +28,11 @@ Start-up of the whole rectifier with the sequencer, D = 0.40, RL = 50 ohm
 .param settle_start=62u
 
 * Start the duty loop once the PWM runs
-* With MN idle through the 32 passive periods the loop would wind vd up to its clamp.
-.param loop_start=70u
+* With MN idle through the 32 passive periods the loop would wind vd up to its clamp. The loop
+* runs at twice the row benches' gain, because vout is still rising at the end of the run. At
+* ss_cold MN's turn-on delay fell by 3 to 6 ns as vout passed 2.0 V in the last 5 us, and at the
+* row benches' gain the duty read 0.406 over the final two V2 periods.
+.param loop_start=70u duty_gain=2.4e5
 
 * Both definitions above replace those of whole.spice, because ngspice keeps the last one.
 

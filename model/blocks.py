@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Leaf blocks that come from $SIGNOFF_NETLIST, in the order of spice/cells.toml
 CELLS = ["bias", "bridge", "switches", "core", "ramp", "deadtime", "level_shifter",
-         "supply_select", "gate_driver", "reverse_comparator", "ovp"]
+         "supply_select", "gate_driver", "reverse_comparator", "ovp",
+         "clamp"]
 
 # Block benches that give the parameters, and the figures that each must print
 BLOCK_FIGURES = {

@@ -18,6 +18,11 @@ Xdrive pwm vdd vdrv vout_int lx vhi gn gp ibias pgnd vss drive
 * of the trip.
 Xovp vout pwm_en vref vdd vbp enable vss ovp
 
+* Shunt clamps on the AC terminals
+* They hold each terminal below about 4.7 V where the link is left unloaded (passive mode at a
+* light load, a reset at full output, a lost load), and the shunt current returns through pgnd.
+Xclamp ac_p ac_n vdd vref ibias pgnd vss clamp
+
 * Decouple the supplies on chip
 * vdrv is decoupled to pgnd, not to vss, so that MN's driver rides on pgnd's bounce. About
 * 220 pF holds vdrv within 0.15 V over MN's 30 pC of gate charge. vdd gets about 110 pF to vss

@@ -35,9 +35,14 @@
 * A parameter's last definition holds, so a deck that sets these does so below its include.
 .param disable_time=1 link_off=1 sequencer_timeout=1 vd_start={0.8*dduty-0.02}
 
+* Received amplitude of the run
+* signoff defines the corner's vpeak after the deck, and the last definition holds, so a deck
+* that runs at another VPEAK sets vpeak_link below its include instead.
+.param vpeak_link={vpeak}
+
 * Targets for the bench loops
 Vduty_target duty_target 0 {dduty}
-Vvpeak_target vpeak_target 0 {vpeak}
+Vvpeak_target vpeak_target 0 {vpeak_link}
 Vsettle_tau settle_tau 0 {rl*cload}
 
 * Supplies, each through its source resistance
@@ -86,14 +91,14 @@ Xbond_vss vss 0 bond
 * Stands for a start-up that has already brought CL near its operating point. The bench deck
 * sets hold_ramp. The row decks keep the ramp no faster than the envelope of V2; the start-up deck
 * brings vout up within 1 us, which MP's forward-only conduction makes safe.
-Bhold 0 load i=(time<{settle_start})*({mstart*vpeak}*min(1, time/{hold_ramp})+v(hold_trim)-v(load))*10
+Bhold 0 load i=(time<{settle_start})*({mstart*vpeak_link}*min(1, time/{hold_ramp})+v(hold_trim)-v(load))*10
 
 * Trim the held vout to where the rectifier holds it
 * From hold_end to settle_start an integrator moves the held value until the hold source carries
 * no mean current, which is where vout would settle with RL and CL alone. vout then starts its
 * free run at its own operating point rather than settling with RL CL (50 to 150 us). Two
 * 0.5 us poles take out the ripple of the switching current.
-Bhold_current hold_current 0 v=10*({mstart*vpeak}*min(1, time/{hold_ramp})+v(hold_trim)-v(load))
+Bhold_current hold_current 0 v=10*({mstart*vpeak_link}*min(1, time/{hold_ramp})+v(hold_trim)-v(load))
 Rhold_1 hold_current hold_current_1 500
 Chold_1 hold_current_1 0 1n
 Rhold_2 hold_current_1 hold_current_filtered 500
@@ -135,6 +140,6 @@ Cpeak_2 peak_filtered 0 1n
 * microseconds, and each loop that was tried wound up on that settling and left vout drifting
 * (see the design notes). A deck whose VPEAK is off by more than 1% prints no figure.
 * The transmitter stops at link_off, with a 10 ns fall.
-Btransmitter tx 0 v={vpeak/amplitude_ratio}*min(1, time/{tx_ramp})*max(0, min(1, ({link_off}-time)/10n))*sin(2*pi*500k*time)
+Btransmitter tx 0 v={vpeak_link/amplitude_ratio}*min(1, time/{tx_ramp})*max(0, min(1, ({link_off}-time)/10n))*sin(2*pi*500k*time)
 
 .include benches/board/probes.spice

@@ -11,6 +11,7 @@ Whole rectifier at D = 0.32, RL = 150 ohm, for the model check
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
 .include spice/ovp.spice
+.include spice/clamp.spice
 
 * Start and transmitter ratio estimated from the link's load, not yet trimmed by a run
 .param dduty=0.32 rl=150 mstart=1.10 amplitude_ratio=2.2 hold_ramp=6u enable_time=2u

@@ -11,6 +11,7 @@ Whole rectifier at D = 0.60, RL = 50 ohm, for the model check
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
 .include spice/ovp.spice
+.include spice/clamp.spice
 
 * Start and transmitter ratio estimated from the link's load, not yet trimmed by a run
 .param dduty=0.60 rl=50 mstart=1.45 amplitude_ratio=1.10 hold_ramp=8u enable_time=4u

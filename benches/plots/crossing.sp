@@ -11,6 +11,7 @@ Waveforms of the whole rectifier around a V2 crossing, D = 0.40, RL = 50 ohm
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
 .include spice/ovp.spice
+.include spice/clamp.spice
 
 .param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio={vpeak > 2.75 ? 1.540 : 1.550} hold_ramp=6u enable_time=2u
 .include benches/board/whole.spice

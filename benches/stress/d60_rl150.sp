@@ -11,16 +11,16 @@ Voltage stress of the whole rectifier at D = 0.60, RL = 150 ohm, VPEAK = 3.0 V
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
 .include spice/ovp.spice
-
-* Raise VPEAK to 3.0 V at every corner
-* The last definition of a parameter holds in ngspice, so this one replaces the corner's vpeak.
-.param vpeak=3.0
+.include spice/clamp.spice
 
 * Raise pwm_en at 3 us
 * With pwm_en at 4 us, as in the row bench, the run at tt stalls at 7.8 us in an MN turn-on
 * near a V2 crossing. The stress run needs a run that gets through, not the row's start.
 .param dduty=0.60 rl=150 mstart=1.45 amplitude_ratio=1.56 hold_ramp=8u enable_time=3u
 .include benches/board/whole.spice
+
+* Raise VPEAK to 3.0 V at every corner
+.param vpeak_link=3.0
 
 * Keep the terminal nets of every MOSFET for scripts/stress.py
 .include benches/stress/saves.spice

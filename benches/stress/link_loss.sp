@@ -11,6 +11,7 @@ Link loss of the whole rectifier in PWM at D = 0.40, RL = 50 ohm
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
 .include spice/ovp.spice
+.include spice/clamp.spice
 
 * Stop the transmitter at 36.2 us, in an MN pulse, and run 30 us on
 * pwm_en falls as the sequencer clears it, 8 us after the last ps_p edge.

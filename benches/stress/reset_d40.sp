@@ -11,6 +11,7 @@ Reset of the whole rectifier from PWM at D = 0.40, RL = 50 ohm
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
 .include spice/ovp.spice
+.include spice/clamp.spice
 
 * Clear pwm_en at 50 us, 20 us into the free run
 .param dduty=0.40 rl=50 mstart=1.01 amplitude_ratio={vpeak > 2.75 ? 1.540 : 1.550} hold_ramp=6u

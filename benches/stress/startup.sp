@@ -11,6 +11,7 @@ Analog start-up of the whole rectifier from VOUT = 0
 .include spice/gate_driver.spice
 .include spice/reverse_comparator.spice
 .include spice/ovp.spice
+.include spice/clamp.spice
 
 * Start in passive mode, PWM at D = 0.40 from 64 us
 .param dduty=0.40 rl=50 mstart=0 amplitude_ratio={vpeak > 2.75 ? 1.540 : 1.550} hold_ramp=6u

@@ -818,6 +818,14 @@ necessary; passive mode from vout = 0 leaves vout at 0.34 V (tt) and 0.03 V (ss_
 64 us, which the reverse bench's passive case did not show; lx falls to -0.505 V after an MN
 pulse during the link loss.
 
+**Full-output decks ran at the corner's VPEAK.** The reset at full output and the stress run at
+D = 0.60 set `.param vpeak=3.0` to raise the received amplitude, but signoff defines the corner's
+vpeak after the deck and ngspice keeps the last definition, so both ran at 2.5 V (tt), 2.0 V
+(ss_cold) and 3.0 V (ff_hot), as their vpeak_target node showed. Fix: whole.spice takes the run's
+amplitude from vpeak_link, which defaults to the corner's vpeak, and those decks set
+vpeak_link = 3.0 below their include. Their figures from before this change are figures at the
+corner's VPEAK.
+
 ## Measures, stress ratings and ovp levels
 
 **A save card in the run file dropped V2 from bare decks.** The whole-run figures vrect_min_v
@@ -866,7 +874,7 @@ on about 7 uA from vbn, and lets the pair's current pull a 250 kohm resistor dow
 terminal. A PMOS on that resistor drives the gate of a 2000 um g5v0d10v5 shunt to pgnd. The
 drive stage and the shunt draw their current from the terminal, and only the pair's tail comes
 from vdd. The figures below are from `signoff sim benches/stress/events.toml clamp --corner
-CORNER`, schematic, with the clamp not yet in the top level.
+CORNER`, schematic, from the block bench alone.
 
 **A level from thresholds alone spreads too far.** The g5v0d10v5 thresholds at 0.1 uA per square
 are 0.55, 0.70 and 0.82 V (NMOS) and 0.75, 0.91 and 1.05 V (PMOS) at ff_hot, tt and ss_cold. A
@@ -919,10 +927,12 @@ steady amplitude. Once the link has settled, each clamped peak carries about 100
 at most 1.81 V from drain to source (XSBP and XSBN at ff_hot) and vdd - vss (1.98 V) to the
 body, the tap stays below 0.89 V, and the shunt's gate rises at most 1.98 V above pgnd.
 
-The clamp was also run in the whole circuit from a scratch copy of the top level with the clamp
-wired in, which is not part of the project. In the reset at full output at tt, ac_p rose to at
-most 4.73 V and V2 to 4.76 V, against 6.13 V without the clamp. That run drives the link at the
-corner's VPEAK of 2.5 V, because the corner's vpeak replaces the deck's own (see the note on the
-bench above). Its V2 envelope still rose by 2% over the last 5 us, towards the clamp level. The
-same run at ff_hot stopped at 8.76 us in its bench start, at a V2 crossing with both clamp gates
-below 0.09 V, and the run without the clamp stops in the same section at 9.76 us.
+In the top level the clamp sits on both terminals, with its shunt current returned through
+pgnd. The reset at full output at tt, now at VPEAK = 3.0 V (see the note on vpeak_link under
+Protections), reads a largest V2 of 4.85 V, vrect no lower than -0.27 V and IL no lower than
+-10.9 mA (`signoff sim benches/stress/events.toml reset_full --corner tt`). Without the clamp the
+same run had taken V2 to 6.13 V at the corner's 2.5 V. d40_rl50 at tt with the clamp reads
+PF 0.966, Pout 128.8 mW and iq 124.3 uA, the clamps' tails adding 14 uA to iq. Before the clamp
+was wired in, the reset at full output at ff_hot stopped at 8.76 us in its bench start, at a V2
+crossing with both clamp gates below 0.09 V, and the run without the clamp stopped in the same
+section at 9.76 us, so the stop is not the clamp's. That run is not part of `make events`.
