@@ -104,10 +104,10 @@ now; every figure there names the bench and corner that made it.
      - A shunt clamp on each AC terminal above about 4.5 V, and the synchronizer input through
        a g5v0d10v5 series NMOS with its gate at vdd.
      - reset and start-up runs at ff_hot
-     - Series device built. With the switched freewheel every event run goes through (make
-       events). The reset from D = 0.40 at tt peaks at 4.39 V on V2 and the start-up at ff_hot at
-       4.20 V, but after the reset at full output V2 rises to 6.13 V and is still rising, so the
-       clamp is needed and not built yet (pending, clamp).
+     - Series device and clamp built, the clamp in the top level with its shunt to pgnd. Its
+       block bench (clamp) reads 1 mA at 4.43 to 4.52 V, at most 2.0 uA at 3.8 V, and V2 at
+       most 4.73 V on the unloaded link at VPEAK = 3.0 V. Without it, V2 rose to 6.13 V after
+       the reset at full output; with it the same run at tt and VPEAK = 3.0 V peaks at 4.85 V.
    * - 10
      - After a link loss MP stayed on, vout fed back through L and the bridge, and lx went to
        -0.7 V when MP opened.
