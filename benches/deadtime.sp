@@ -85,6 +85,9 @@ set idd_worst = 0
 set pnp_worst = -1000
 set passive_edges = 4
 set passive_shoot_worst = 0
+set gn_rise_worst = 0
+set gn_fall_worst = 0
+set gate_missing = 0
 
 * Run each vout for three periods and measure the last two
 * At 0.3 and 0.6 V, below MP's threshold (passive start-up), MP's channel cannot be turned on,
@@ -170,6 +173,43 @@ foreach voutheld 0.3 0.6 1.2 1.6 1.8 2.0 2.55 3.6 4.8 5.15
       let found = found + 1
     end
     let period = period + 1
+  end
+
+  * Measure MN's gate edges from 10 to 90% of vdd
+  * The first rise after 1 us and the first fall after it are taken, and 10 s stands for none.
+  let level = 0.1 * v(vdd)[0]
+  let a0 = v(gn)[0,points-2] - level
+  let a1 = v(gn)[1,points-1] - level
+  let cross = t0 + (t1 - t0) * a0 / (a0 - a1 + (a0 eq a1))
+  let up = (a0 le 0) * (a1 gt 0)
+  let down = (a0 gt 0) * (a1 le 0)
+  let up_low = up * cross + (1 - up) * 10
+  let down_low = down * cross + (1 - down) * 10
+  let level = 0.9 * v(vdd)[0]
+  let a0 = v(gn)[0,points-2] - level
+  let a1 = v(gn)[1,points-1] - level
+  let cross = t0 + (t1 - t0) * a0 / (a0 - a1 + (a0 eq a1))
+  let up = (a0 le 0) * (a1 gt 0)
+  let down = (a0 gt 0) * (a1 le 0)
+  let up_high = up * cross + (1 - up) * 10
+  let down_high = down * cross + (1 - down) * 10
+  let rise_start = vecmin(up_low + 10 * (up_low lt 1u))
+  let rise_end = vecmin(up_high + 10 * (up_high lt rise_start))
+  let fall_start = vecmin(down_high + 10 * (down_high lt rise_end))
+  let fall_end = vecmin(down_low + 10 * (down_low lt fall_start))
+  if fall_end < tend
+    let gn_rise_ns = (rise_end - rise_start) * 1e9
+    let gn_fall_ns = (fall_end - fall_start) * 1e9
+    echo "vout $voutheld V: MN's gate rises in $&gn_rise_ns ns and falls in $&gn_fall_ns ns"
+    if gn_rise_ns > $gn_rise_worst
+      set gn_rise_worst = "$&gn_rise_ns"
+    end
+    if gn_fall_ns > $gn_fall_worst
+      set gn_fall_worst = "$&gn_fall_ns"
+    end
+  else
+    echo "vout $voutheld V: no whole MN gate pulse after 1 us"
+    set gate_missing = 1
   end
 
   * Report the shoot-through current
@@ -259,6 +299,12 @@ echo "pnp_charge_pc = $pnp_worst"
 echo "idd_ua = $idd_worst"
 echo "passive_mn_edges = $passive_edges"
 echo "passive_shoot_through_ma = $passive_shoot_worst"
+if $gate_missing = 0
+  echo "gn_rise_ns = $gn_rise_worst"
+  echo "gn_fall_ns = $gn_fall_worst"
+else
+  echo "note: a vout gave no whole MN gate pulse, so no gate edge figure is printed"
+end
 if $missing = 0
   echo "nonoverlap_min_ns = $shortest"
   echo "nonoverlap_max_ns = $longest"

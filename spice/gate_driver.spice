@@ -2,15 +2,18 @@
 .subckt gate_driver n_on_b p_off_hi vdd vdrv vhi vout use_vout_b use_vdd_b gn gp mn_off mp_off pgnd vss
 
 * MN chain from vdrv
-* taper of 4 up to a last stage sized for the 17 pF MN gate with 5 ns edges at ss_cold
-* The first stage takes n_on_b from vss logic with its source on pgnd, which bounces 0.12 to
-* 0.29 V below vss, so it is g5v0d10v5.
-XMN1N n1 n_on_b pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=12.32 ps=12.32
-XMN1P n1 n_on_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2
-XMN2N n2 n1 pgnd vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=4.35 as=4.35 pd=16.2 ps=16.2
-XMN2P n2 n1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=42.4 ps=42.4
-XMN3N gn n2 pgnd vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=63.5 ps=63.5
-XMN3P gn n2 vdrv vdrv sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=169 ps=169
+* Every stage is g5v0d10v5, because vdrv and pgnd sit on their own bond wires and pgnd falls
+* 0.1 to 0.2 V below vdrv's reference at each MN turn-off at ff_hot, where vdrv is already at
+* 1.98 V. The first stage also takes n_on_b from vss logic with its source on pgnd.
+* XMN2 and XMN3 keep the drive of the 1.8 V stages that they replace at ss_cold (5.3 times the
+* NMOS and 6.5 times the PMOS width), so MN's 17 pF gate keeps edges under 5 ns at ss_cold.
+* XMN1 is three and two times its old width to drive them.
+XMN1N n1 n_on_b pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=25.2 ps=25.2
+XMN1P n1 n_on_b vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=33.2 ps=33.2
+XMN2N n2 n1 pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=82.3 ps=82.3
+XMN2P n2 n1 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=260 l=0.5 nf=8 ad=75.4 as=75.4 pd=264.6 ps=264.6
+XMN3N gn n2 pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=16 ad=92.8 as=92.8 pd=329.3 ps=329.3
+XMN3P gn n2 vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012
 
 * MP pre-driver from vhi
 XMP1N p1 p_off_hi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,7 +46,9 @@ XPDD pull_drv_mid use_vout_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=192 l=0.5 nf
 * vhi, because gp rises above vout there. Each pull-up is 2000 um, in two instances because the
 * bins stop at 1010 um, so that the lx fall at MN turn-on pulls gp down by at most 0.55 V
 * (ff_hot), against 0.8 V with 1000 um.
-XMP4N gp p3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=72.5 as=72.5 pd=256 ps=256
+* XMP4N returns MP's gate charge to pgnd with the other power currents. Into vss, its 240 pC
+* in 4 ns at each MP turn-on moved vss by 50 to 90 mV and vdd - vss above 1.98 V at ff_hot.
+XMP4N gp p3 pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=72.5 as=72.5 pd=256 ps=256
 XMP4P gp pull_out vout vhi sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012
 XMP4Q gp pull_out vout vhi sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012
 XMP4D gp pull_drv vdrv vhi sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=290 as=290 pd=1012 ps=1012

@@ -20,10 +20,21 @@ Xovp vout pwm_en vref vdd vbp enable vss ovp
 
 * Decouple the supplies on chip
 * vdrv is decoupled to pgnd, not to vss, so that MN's driver rides on pgnd's bounce. About
-* 220 pF holds vdrv within 0.15 V over MN's 30 pC of gate charge. vdd gets about 110 pF to vss
-* behind its own bond wire.
+* 220 pF holds vdrv within 0.15 V over MN's 30 pC of gate charge.
 XCVDRV vdrv pgnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=120
-XCVDD vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=60
+
+* Damp vdrv against pgnd
+* The 220 pF rings with the vdrv and pgnd bond wires at each MN edge. About 3 ohm, close to the
+* ring's impedance, in series with 650 pF takes 50 to 80 mV off the overshoot at ff_hot. Each
+* res_high_po is 186 ohm, 62 in parallel.
+XRVDRV vdrv vdrv_snubber vss sky130_fd_pr__res_high_po w=5.73 l=2 m=62
+XCVDRVS vdrv_snubber pgnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=360
+
+* Decouple vdd to vss
+* lx's fall at MN's turn-on pulls charge out of vss through MN's drain junction, and the vss bond
+* wire lets vss dip by up to 50 mV in 0.5 ns. About 870 pF (0.43 mm2) makes vdd dip with it.
+* With 110 pF, vdd - vss reached 2.01 to 2.05 V at ff_hot.
+XCVDD vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=480
 
 * Estimated wire loads
 * Power metal from the MP array to the vout pad, 20 mohm

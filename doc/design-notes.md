@@ -478,8 +478,10 @@ VPEAK at the end read 2.473 V, 1.1% off its target.
 
 The power path returns through pgnd (MN, the bridge's low side and the freewheel), the control
 blocks and the substrate through vss, each on its own 1 nH bond wire, and vdd and vdrv reach the
-die through their own bond wires too. vdrv is decoupled on chip to pgnd (about 220 pF) and vdd
-to vss (about 110 pF). The over-voltage comparator sits between pwm_en and the ramp's enable.
+die through their own bond wires too. vdrv is decoupled on chip to pgnd (about 220 pF, with a
+3 ohm and 650 pF damping leg beside it) and vdd to vss (about 870 pF). No 1.8 V device touches
+vdrv or pgnd: MN's driver, the freewheel's comparator and MP's gate pull-down, which returns to
+pgnd, are g5v0d10v5. The over-voltage comparator sits between pwm_en and the ramp's enable.
 
 **Stall at pgnd with the old freewheel.** With pgnd split from vss but the freewheel still biased
 at vcn, d40_rl50 and sync at tt stopped at 3.69 us with the time step at 2.5e-21 s at node pgnd.
@@ -514,6 +516,71 @@ period that the start-up bench found at ss_cold came with the stall's crossing. 
 alone, under a half-wave input whose amplitude grows from zero to VPEAK over 12 us, gives exactly
 one edge in each of its eight periods at tt, ss_cold and ff_hot (syncblock bench,
 growing_bad_periods = 0), with the trip at 35 to 44 mV on the first period's slow slope.
+
+**Supply pairs above 1.98 V at ff_hot.** At ff_hot every supply sits at 1.98 V, which is also the
+rating of the 1.8 V devices, so any excursion of an on-chip supply pair above its DC value
+overstresses them. A copy of the deadtime bench with vdd, vdrv, vss and pgnd each on a 1 nH bond
+wire (decoupled as at the top level) read vdrv - pgnd from 1.70 to 2.22 V and vdd - vss up to
+2.05 V, and MN's 1.8 V driver stages saw up to 2.22 V. A copy of the D = 0.40 stress run at
+ff_hot that also kept the bond-wire currents read vdd - vss 2.01 V, vdd - pgnd 2.08 V and
+vdrv - pgnd 2.11 V. Three causes were found in those waveforms:
+
+| Cause | Effect at ff_hot |
+|---|---|
+| At MN's turn-off IL (0.2 to 0.3 A) moves from MN to MP within about 1.5 ns, so the current in pgnd's bond wire steps by IL | pgnd falls 0.11 V (stress run) to 0.23 V (deadtime copy, vout 5.15 V) below the board, and vdrv, held by 220 pF against its own wire, cannot follow so fast a dip |
+| XMP4N emptied MP's gate (about 240 pC at vout = 3 V) into vss in about 4 ns, with 60 mA in vss's wire | vss rose 0.05 V and then fell 0.02 V, and vdd - vss reached 2.007 V at each MP turn-on (stress run) |
+| lx falls 3 to 5 V in 0.5 ns at MN's turn-on, and MN's drain junction pulls that charge out of the substrate | vss dipped 50 mV below the board and vdd, held by 110 pF, did not follow (deadtime copy, vdd - vss 2.01 to 2.02 V) |
+
+Fixes:
+- MN's driver is g5v0d10v5 in every stage. XMN2 and XMN3 keep the drive that the 1.8 V stages
+  had at ss_cold, and XMN1 is widened to drive them. pgnd's bounce now stresses only g5v0d10v5
+  devices.
+- XMP4N's source is on pgnd, so MP's gate charge returns with the power currents.
+- vdd is decoupled to vss by 870 pF (0.43 mm2 of MIM) instead of 110 pF, so that vdd follows
+  vss's fast dips. In the deadtime copy 440 pF left vdd - vss at 2.005 V, and 1.7 nF read at
+  most 3 mV below 870 pF.
+- A damping leg of 3 ohm (62 res_high_po in parallel) and 650 pF (0.32 mm2) beside XCVDRV took
+  vdrv - pgnd in the deadtime copy from 2.13 to 2.23 V down to 2.08 to 2.15 V.
+
+| Run (schematic, extracted core) | Corner | vdd - vss | vdd - pgnd | vdrv - pgnd | Ramp's worst pair |
+|---|---|---|---|---|---|
+| stress_d40_rl50 before | ff_hot | 2.01 V | 2.08 V | 2.11 V | 2.17 V (XLQA) |
+| stress_d40_rl50 | tt | 1.83 V | 1.89 V | 1.88 V | 1.90 V (XLBA) |
+| stress_d40_rl50 | ss_cold | 1.68 V | 1.70 V | 1.69 V | 1.76 V (XLBA) |
+| stress_d40_rl50 | ff_hot | 1.99 V | 2.08 V | 2.07 V | 2.08 V (XBLGA) |
+
+The deadtime bench reads its non-overlap at 6.97 to 9.35 ns (tt), 9.29 to 13.24 ns (ss_cold) and
+6.05 to 7.71 ns (ff_hot), against 6.80 to 9.36, 8.77 to 13.14 and 5.94 to 7.74 ns before. The
+longer MP-off to MN-on interval at ss_cold comes from XMN1P, which charges a larger XMN2. MN's
+gate rises in 3.64 ns and falls in 2.14 ns at ss_cold at most (gn_rise_ns, gn_fall_ns).
+
+Tried: a 1 nF and 3 ohm leg across vdd - vss beside the old 110 pF left vdd - vss at 2.013 to
+2.020 V in the deadtime copy, where 870 pF alone reads 1.990 to 1.992 V, because most of the
+excursion is the fast dip itself and not a ring. A 1.3 nF and 2 ohm leg across vdrv - pgnd read
+only 10 to 30 mV better than the 650 pF one for twice its area. Halving XMN3N slowed MN's
+turn-off, but pgnd still fell 0.17 V (vout 4.8 V), so XMN3N keeps its width.
+
+Still open:
+- vdd - pgnd and vdrv - pgnd reach 2.08 and 2.07 V at ff_hot, set by pgnd's bond wire at MN's
+  turn-off. No 1.8 V device sits across either pair now, but the stress table still holds both
+  to 1.98 V.
+- vdd - vss reaches 1.989 V at ff_hot from 10 us on (1.993 V at the first MN pulse). The largest
+  events come at MP's turn-off, where vdd - vss dips 12 mV and rings back 9 mV above its DC value
+  with the 870 pF and the two wires. A 1.5 ohm and 880 pF leg across vdd - vss took 6 mV off that
+  event in the deadtime copy.
+
+**Floating stack nodes in the ramp.** In three gates of the ramp the input that changes last
+sat next to the rail, so the stack node was left floating at the rail and kicked past it:
+blank_mid rose 0.17 V above vdd for each one-shot (XBKC, 2.02 V at tt and 2.15 V at ff_hot in
+the stress run), q_mid and qb_mid sat 0.18 V below vss for whole PWM pulses (XLQA and XLBA,
+2.17 and 2.15 V at ff_hot), and set_mid fell 0.13 V below vss after each reset (XSTA and XSTB,
+2.11 V). Fix: shot is next to request in the blanking NOR, each latch NAND has its feedback
+input next to its output, and the set NAND has ready next to set_b and shot next to vss. XBKC
+then reads 1.63 V at tt. The ramp bench reads the same on-times within 0.2 ns at every corner.
+At ff_hot, most of the ramp's devices still read 1.99 to 2.01 V with vdd - vss, and several
+outputs are kicked 50 to 100 mV past vdd by their inputs' edges (ready, set_b, reset_b and
+discharge). pwm_en, driven from the testbench against the board's ground, reads 2.00 V against
+the die's vss.
 
 ## Open at the corners
 
