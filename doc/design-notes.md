@@ -552,7 +552,11 @@ Fixes:
 The deadtime bench reads its non-overlap at 6.97 to 9.35 ns (tt), 9.29 to 13.24 ns (ss_cold) and
 6.05 to 7.71 ns (ff_hot), against 6.80 to 9.36, 8.77 to 13.14 and 5.94 to 7.74 ns before. The
 longer MP-off to MN-on interval at ss_cold comes from XMN1P, which charges a larger XMN2. MN's
-gate rises in 3.64 ns and falls in 2.14 ns at ss_cold at most (gn_rise_ns, gn_fall_ns).
+gate rises in 3.64 ns and falls in 2.14 ns at ss_cold at most (gn_rise_ns, gn_fall_ns). The
+deadtime copy on bond wires reads vdrv - pgnd at most 1.97 V (tt), 1.78 V (ss_cold) and 2.16 V
+(ff_hot), and vdd - vss at most 1.81, 1.64 and 1.99 V. d40_rl50 at tt reads a power factor of
+0.965 (0.966 before), and the reverse bench at tt reads the same delays and currents as before
+within 0.4 ns and 0.1 mA.
 
 Tried: a 1 nF and 3 ohm leg across vdd - vss beside the old 110 pF left vdd - vss at 2.013 to
 2.020 V in the deadtime copy, where 870 pF alone reads 1.990 to 1.992 V, because most of the
@@ -564,10 +568,11 @@ Still open:
 - vdd - pgnd and vdrv - pgnd reach 2.08 and 2.07 V at ff_hot, set by pgnd's bond wire at MN's
   turn-off. No 1.8 V device sits across either pair now, but the stress table still holds both
   to 1.98 V.
-- vdd - vss reaches 1.989 V at ff_hot from 10 us on (1.993 V at the first MN pulse). The largest
-  events come at MP's turn-off, where vdd - vss dips 12 mV and rings back 9 mV above its DC value
-  with the 870 pF and the two wires. A 1.5 ohm and 880 pF leg across vdd - vss took 6 mV off that
-  event in the deadtime copy.
+- vdd - vss reaches 1.989 V at ff_hot from 10 us on (1.993 V at the first MN pulse). The
+  largest events come at MP's edges: at its turn-off vdd - vss dips 12 mV and rings back 9 mV
+  above its DC value with the 870 pF and the two wires, and at its turn-on gp's fall still
+  pulls vss down by 15 mV. A 1.5 ohm and 440 pF damping leg across vdd - vss (another 0.22 mm2)
+  read 1.988 V in the same stress run, so it was left out.
 
 **Floating stack nodes in the ramp.** In three gates of the ramp the input that changes last
 sat next to the rail, so the stack node was left floating at the rail and kicked past it:
