@@ -74,7 +74,7 @@ XMF vrect fw_gate pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=20 ad=29
 
 * Comparator bias from vdrv
 * The comparator and the gate drive are referenced to pgnd, so they run from vdrv. Every device
-* between vdrv and pgnd is g5v0d10v5, because vdrv - pgnd rings up to 2.00 V at ff_hot.
+* between vdrv and pgnd is g5v0d10v5, because vdrv - pgnd rings up to 2.07 V at ff_hot.
 XMCB fw_bias vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCD fw_bias fw_bias vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMCR fw_ref fw_bias vdrv vdrv sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
