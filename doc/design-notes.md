@@ -445,7 +445,8 @@ set against the measured delay.
 
 **1.8 V drive above its rating.** With vdrv fed through 0.5 ohm and its bond wire, vdrv - pgnd
 rang up to 2.00 V at ff_hot each time the freewheel gate was charged. Fix: every device between
-vdrv and pgnd is g5v0d10v5. MN's driver, on the same supply, is g5v0d10v5 too (see Grounds and top level).
+vdrv and pgnd is g5v0d10v5. MN's driver, on the same supply, is g5v0d10v5 too (see Grounds and
+top level).
 
 **Slow g5v0d10v5 inverter at ss_cold.** At 1.62 V both devices of the first inverter are near
 threshold around its trip, and on the slow input at the end of a crossing it took 8 to 10 ns to
