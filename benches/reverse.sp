@@ -151,7 +151,9 @@ foreach voutheld 0.3 1.0 2.0 3.6 4.8
     if delay_ns > $delay_worst
       set delay_worst = "$&delay_ns"
     end
-    if comparator_ns > $comparator_worst
+    * Below MP's threshold of vout MP can't conduct in reverse, and the comparator holds allow
+    * until the next pwm edge, so allow's fall counts only above it.
+    if ($voutheld > vth_mp_v) and (comparator_ns > $comparator_worst)
       set comparator_worst = "$&comparator_ns"
     end
     if reverse_ma > $reverse_worst

@@ -24,6 +24,12 @@ XCG gate vout sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * The trip moves by about 3 mV for 3% of width, so this ratio is the tuning point.
 XSO sense gate lx lx sky130_fd_pr__pfet_g5v0d10v5 w=40.4 l=1 nf=2 ad=11.7 as=11.7 pd=43.6 ps=43.6
 XSD sense sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=12.32 ps=12.32
+* Catch sense below vss
+* When lx falls by up to 5 V at MN's turn-on, XSO's drain capacitance pulled sense to -0.43 V,
+* where the diode XSD is off, and put 2.41 V on XFN and XZN (vout 4.8 V, ff_hot). The follower's
+* gate is the replica's diode, so it is off while sense is within a threshold of it, which
+* covers every decision, and it sources current once sense falls below about 0.1 V.
+XSK vdd replica sense vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Replica of the sense device on vout
 * XRR has XSO's drain load, so it carries what XSO carries with lx at vout. Its current, turned
@@ -46,6 +52,18 @@ XDN decide replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.5
 * holds decide low where vout is too low for the replica to conduct
 XDF decide vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDP decide reverse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Hold off the zero-current decision while the replica is off
+* Below MP's threshold of vout the replica carries nothing, and the floor alone would report
+* reverse current once lx falls to about 1 V, which opened MP with 10 mA still flowing forward
+* (start-up from vout = 0, ss_cold). MP's gate is at vss there and its source, vout, is below
+* its threshold, so it can't conduct in reverse. decide is therefore held high until the
+* replica carries about 1 uA, which MP exceeds 2500 times at most.
+XAP replica_off idle_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAN replica_off replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=12.32 ps=12.32
+XAIN replica_on replica_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAIP replica_on replica_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDH decide replica_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Forward decision
 * forward_b falls once the sensed current exceeds ten times the replica's plus the floor, with
@@ -83,36 +101,43 @@ XSNB stop mp_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 XSPA stop reverse_b stop_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSPB stop_mid mp_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Time lx below vout
-* settle charges from about 1 uA while lx is below vout and is emptied at once while lx is
-* above it, so settled rises only after lx has stayed below vout for about 100 ns. The ring
-* of lx after a turn-off near zero current dips below vout for much less than that.
-XRWP settle idle_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The discharge takes a few ns. Emptied in 0.5 ns, settle kicked the weak inverter's output
-* settle_b 0.18 V below vss through its gate-drain charge.
-XRWN settle reverse_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRWC settle vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XRWIN settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRWIP settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Time lx above the forward level
+* dwell charges from about 1 uA while forward is high and is emptied while forward is low or
+* stop is high, so dwelt rises only after lx has stayed above the forward level for about 25 ns
+* since the last stop. Near a V2 crossing lx rings by up to 1.5 V about vrect after the last
+* turn-off, and its peaks above the forward level last under 20 ns.
+XRWP dwell idle_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The discharge takes a few ns. Emptied in 0.5 ns, the timer node kicked the weak inverter's
+* output 0.18 V below vss through its gate-drain charge.
+XRWN dwell forward_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRWS dwell stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRWC dwell vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XRWIN dwell_b dwell vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRWIP dwell_b dwell vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Re-arm in passive mode
-* rearm_b is the NAND of idle_ok and settled, so MP may start again only once lx has rested
-* below vout since its last turn-off.
-* idle_ok, which changes only at the mode change, is on the vss side, so the fall of settled
+* rearm_b is the NAND of idle_ok and dwelt, so in passive mode MP starts only once lx has
+* stayed above the forward level for about 25 ns. A re-arm that waited for lx to rest below
+* vout for 100 ns after each stop never came from vout near 0, where lx can't fall below vout
+* for long, and missed the rest of the half period after a stop that the ring of lx set off
+* just after the start (vout fell from 2.0 to 1.6 V in 20 us, start-up from vout = 0, tt).
+* idle_ok, which changes only at the mode change, is on the vss side, so the fall of dwelt
 * in PWM mode finds rearm_mid charged from rearm_b and can't pull it below vss.
-XRAN rearm_b settled rearm_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* rearm_mid is still left floating at vss when idle_ok falls at the first MN pulse with dwelt
+* low, and was kicked to -0.36 V, so XRAN, which then holds rearm_b at vdd off it, is g5v0d10v5.
+XRAN rearm_b dwelt rearm_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRAM rearm_mid idle_ok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRAP rearm_b idle_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRAQ rearm_b settled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBN settled settle_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBP settled settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAQ rearm_b dwelt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRBN dwelt dwell_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRBP dwelt dwell_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRCN rearm rearm_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRCP rearm rearm_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Arm latch
 * armed is set by pwm high, or by rearm in passive mode, and cleared by stop. forward may then
-* start MP only once after each MN pulse or each rest of lx below vout, so lx ringing above
-* vout after a turn-off near zero current can't restart it.
+* start MP only once after each MN pulse, so lx ringing above vout after a turn-off near zero
+* current can't restart it.
 XKNA armed stop vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKNB armed armed_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKPA armed_mid stop vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -134,9 +159,10 @@ XANC allow block vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 XAPA allow_top pwm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAPB allow_low stop allow_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAPC allow block allow_low vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* armed falls after forward, so its device is next to block and block_mid is not left
-* floating at vss when it turns off.
-XBNA block armed block_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* armed falls after forward, so its device is next to block. At each zero-current stop it still
+* falls while allow holds block low, and its gate charge kicked the floating block_mid 0.3 to
+* 0.4 V below vss before block rose, so XBNA is g5v0d10v5, twice as wide for the start path.
+XBNA block armed block_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBNB block_mid forward vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBNC block allow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBPA block_top forward vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
