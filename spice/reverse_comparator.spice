@@ -54,11 +54,10 @@ XDF decide vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 p
 XDP decide reverse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Hold off the zero-current decision while the replica is off
-* Below MP's threshold of vout the replica carries nothing, and the floor alone would report
-* reverse current once lx falls to about 1 V, which opened MP with 10 mA still flowing forward
-* (start-up from vout = 0, ss_cold). MP's gate is at vss there and its source, vout, is below
-* its threshold, so it can't conduct in reverse. decide is therefore held high until the
-* replica carries about 1 uA, which MP exceeds 2500 times at most.
+* Below MP's threshold of vout the floor alone reported reverse current once lx fell to about
+* 1 V, which opened MP with 10 mA still flowing forward (start-up from vout = 0, ss_cold). With
+* its gate at vss and vout below its threshold MP can't conduct in reverse, so decide is held
+* high until the replica carries about 1 uA, a reverse current of at most 2.5 mA in MP.
 XAP replica_off idle_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XAN replica_off replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=12.32 ps=12.32
 XAIN replica_on replica_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -117,14 +116,12 @@ XRWIP dwell_b dwell vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0
 
 * Re-arm in passive mode
 * rearm_b is the NAND of idle_ok and dwelt, so in passive mode MP starts only once lx has
-* stayed above the forward level for about 25 ns. A re-arm that waited for lx to rest below
-* vout for 100 ns after each stop never came from vout near 0, where lx can't fall below vout
-* for long, and missed the rest of the half period after a stop that the ring of lx set off
-* just after the start (vout fell from 2.0 to 1.6 V in 20 us, start-up from vout = 0, tt).
+* stayed above the forward level for about 25 ns. A wait for lx to rest below vout, as before,
+* never ends from vout near 0.
 * idle_ok, which changes only at the mode change, is on the vss side, so the fall of dwelt
-* in PWM mode finds rearm_mid charged from rearm_b and can't pull it below vss.
-* rearm_mid is still left floating at vss when idle_ok falls at the first MN pulse with dwelt
-* low, and was kicked to -0.36 V, so XRAN, which then holds rearm_b at vdd off it, is g5v0d10v5.
+* in PWM mode finds rearm_mid charged from rearm_b and can't pull it below vss. rearm_mid is
+* still left floating at vss when idle_ok falls with dwelt low, and was kicked to -0.36 V, so
+* XRAN is g5v0d10v5.
 XRAN rearm_b dwelt rearm_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRAM rearm_mid idle_ok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRAP rearm_b idle_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

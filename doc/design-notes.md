@@ -173,9 +173,11 @@ spice/reverse_comparator.spice. After each MN pulse the comparator's allow latch
 once lx has risen about 0.5 V above vout (forward), and it is cleared when MP conducts with lx
 below vout (stop) or when pwm rises. An arm latch, set by pwm and cleared by stop, lets forward
 start MP only once after each MN pulse. In passive mode, where the idle timer reports no MN pulse
-for about 2 us, the latch is set again only once lx has stayed below vout for about 100 ns since
-the last turn-off. The deadtime block is unchanged: its MP request still waits for pwm low, the
-MN-off report and allow.
+for about 2 us, the latch is set again once lx has stayed above the forward level for about 25 ns
+since the last stop. While vout is below MP's threshold the replica carries no current and the
+zero-current decision is held off, because MP, with its gate at vss, can't conduct in reverse
+there. The deadtime block is unchanged: its MP request still waits for pwm low, the MN-off report
+and allow.
 
 **MP started after every MN pulse.** The allow latch was reset by pwm, so MP turned on after every
 MN pulse and IL reversed through it before the next synchronizer edge. Fix: allow is set by the
@@ -331,6 +333,88 @@ Still open:
   (vout 4.8 and 5.15 V). XMN2N, XMN2P, XMN3N and XMN3P then see 2.23 to 2.25 V, with n1 and gn
   0.05 to 0.11 V below pgnd. The non-overlap in that copy is 5.92 to 7.70 ns.
 - armed_b_low and allow_low rise 0.15 to 0.24 V above vdd in passive mode.
+
+**Passive mode opened MP with forward current from vout = 0.** In the start-up from vout = 0
+(`signoff sim benches/stress/events.toml startup`, a copy stopped at 24 us with the comparator's
+nodes saved), the floor of the level branch declared reverse current whenever sense carried under
+0.5 uA. With the replica off below MP's threshold of vout, that is whenever lx fell to about 1 V.
+At ss_cold MP, 2500 times XSO's width over length, was then still carrying 10 mA forward, and
+vout stayed at 0.03 V. Fix: a detector compares the replica's current with about 1 uA and holds
+decide high (no reverse) below it, which MP exceeds at most 2500 times over. MP then stays on as
+a diode while vout is below its threshold, and the comparator takes over once the replica
+conducts.
+
+**Passive re-arm never came at low vout.** The re-arm waited for lx to stay below vout for
+100 ns. From vout near 0 lx can't fall below vout for long, so after the first stop at 2 to 4 us
+MP stayed off for the rest of passive mode, and IL ran through MP's channel with its gate at vdrv
+and lx at 2.8 V (tt, vout 0.19 V at 24 us). Once vout had risen, the ring of lx about vrect near
+each crossing (up to 1.5 V, about 50 ns a period) passed the forward level, started MP with no
+current behind it, and the stop that followed left MP off for the rest of the half period, so
+vout fell from 1.96 to 1.39 V between 32 and 60 us (tt). Fix: in passive mode the arm latch is set
+once lx has stayed above the forward level for about 25 ns since the last stop (1 uA into a
+4 x 4 um MIM, emptied while forward is low or stop is high). Ring peaks last under 20 ns. MP may
+now start again within a half period after a stop that the ring set off.
+
+| Start-up from vout = 0 (startup event, core extracted) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vout at 64 us, before pwm_en, this revision | 2.07 V | 1.63 V | 2.56 V |
+| vout at 64 us, before this revision | 0.34 V | 0.03 V | 1.34 V |
+| largest \|V2\| in passive mode (32 to 64 us) | 3.6 to 3.8 V | 2.9 to 3.2 V | 4.2 to 4.4 V |
+| most negative IL in passive mode | -4.0 mA | -4.3 mA | -4.9 mA |
+| MP turn-ons a half period, last 20 us of passive mode | 3 | 1.25 to 2.5 | 2 to 2.5 |
+| lowest of vrect, ac_p and ac_n over the run | -0.240 V | -0.319 V (5.69 us) | -0.228 V |
+
+With vout at 2.07 V (tt) and 1.63 V (ss_cold) for a mean \|V2\| of 2/pi times 3.6 V and 2.9 V,
+the bridge and MP drop about 0.2 V. The lowest junction voltage at ss_cold, -0.319 V against
+-0.3 V, comes at a V2 crossing just after the transmitter's ramp, where IL is 70 mA because
+MP now conducts from the start and the bridge's high side drops out with V2 still 0.7 V. The
+first cut of this change, with the replica hold alone, stopped there at 5.69 us with the time
+step at 2.5e-21 s at pgnd. Open, in the bridge's crossing path.
+
+**Sense pulled below vss at lx's fall.** XSO's drain capacitance pulled sense to -0.43 V when lx
+fell from 4.8 V at MN's turn-on, and the diode XSD can't pull it up. Fix: a follower from vdd with
+its gate on the replica's diode, which is off while sense is within a threshold of the replica
+and catches sense at about 0.1 V. XFN now reads at most 2.00 V and XZN 2.09 V (saved-node copies
+of the reverse and deadtime benches, ff_hot, gear).
+
+**Stack nodes left floating at vss.** block_mid fell 0.3 to 0.4 V below vss at each zero-current
+stop, where armed falls with forward already low and allow still holding block low, and
+rearm_mid at the mode change. The device above each node, between it and the gate's output, is
+now g5v0d10v5 (XBNA at 4 / 0.5 um, XRAN at 1 / 0.5 um), so the 2.3 to 2.4 V that the node puts
+across it is within its rating. The deadtime bench reads the same intervals as before.
+
+| Run (schematic blocks, ff_hot unless said) | Before | This revision |
+|---|---|---|
+| XFN, XZN (sense) | 2.41 V | 2.00 V, 2.09 V |
+| XBNA (block_mid) | 2.34 V, stress run 2.40 V | g5v0d10v5 |
+| XRAN (rearm_mid) | 2.33 V | g5v0d10v5 |
+| largest 1.8 V device of reverse_comparator, reverse bench | 2.41 V | 2.19 V (XKPE, armed_b_low, passive case) |
+| largest 1.8 V device of reverse_comparator, deadtime bench | 2.41 V | 2.15 V (XKNA, armed at 2.15 V) |
+| mn_off and mp_off (gate driver's sense), at XDNN, XDPN, XSNB | 2.12 to 2.13 V | 2.12 to 2.13 V |
+| MN driver, XMN2N to XMN3P | 2.08 to 2.09 V | 2.08 to 2.09 V |
+
+vdd stayed at 1.98 V at every one of these peaks in both benches, which supply vdd through 1 ohm,
+so none of them is rail bounce. They are overshoots of logic nodes past vdd or vss by 10 to
+200 mV, driven through the gate-drain charge of fast edges, and 89 of the drive chain's 102 1.8 V
+devices still read above 1.98 V. Open.
+
+d40_rl50 at tt (core extracted) reads PF 0.966, iq 111.2 uA, PCE 94.3% and M 1.015 with these
+changes. The stress run stress_d40_rl50 was not repeated.
+
+**lx over MP's well at low vout.** The deadtime bench still reads 0.59 V at ff_hot with vout at
+1.2 V or below. The well is switched in spice/switches.spice, and the biased XMWL above is the next
+step. Not attempted in this revision.
+
+| Block benches (schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| reverse, MP off after IL = 0, longest delay | 18.50 ns | 9.39 ns | 4.14 ns |
+| reverse, allow's fall after IL = 0, above MP's threshold | 12.06 ns | 4.33 ns | 0.79 ns |
+| reverse, peak reverse current in PWM mode | 4.49 mA | 6.84 mA | 3.45 mA |
+| reverse, passive from 0 V, vout after 8 half periods | 1.78 V | 1.72 V | 1.82 V |
+| reverse, passive, MP turn-ons in 8 half periods | 8 | 8 | 8 |
+| reverse, passive, peak reverse current and total time | 4.9 mA, 11.0 ns | 4.8 mA, 25.7 ns | 5.2 mA, 10.5 ns |
+| deadtime, non-overlap | 6.79 to 9.32 ns | 8.75 to 13.13 ns | 5.96 to 7.78 ns |
+| deadtime, lx over the well, worst vout | 0.56 V | 0.55 V | 0.59 V |
 
 ## Power path
 
