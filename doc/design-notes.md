@@ -340,7 +340,7 @@ nodes saved), the floor of the level branch declared reverse current whenever se
 0.5 uA. With the replica off below MP's threshold of vout, that is whenever lx fell to about 1 V.
 At ss_cold MP, 2500 times XSO's width over length, was then still carrying 10 mA forward, and
 vout stayed at 0.03 V. Fix: a detector compares the replica's current with about 1 uA and holds
-decide high (no reverse) below it, which MP exceeds at most 2500 times over. MP then stays on as
+decide high (no reverse) below it, where MP's reverse current is at most 2.5 mA. MP then stays on as
 a diode while vout is below its threshold, and the comparator takes over once the replica
 conducts.
 
@@ -388,8 +388,8 @@ across it is within its rating. The deadtime bench reads the same intervals as b
 | XFN, XZN (sense) | 2.41 V | 2.00 V, 2.09 V |
 | XBNA (block_mid) | 2.34 V, stress run 2.40 V | g5v0d10v5 |
 | XRAN (rearm_mid) | 2.33 V | g5v0d10v5 |
-| largest 1.8 V device of reverse_comparator, reverse bench | 2.41 V | 2.19 V (XKPE, armed_b_low, passive case) |
-| largest 1.8 V device of reverse_comparator, deadtime bench | 2.41 V | 2.15 V (XKNA, armed at 2.15 V) |
+| largest 1.8 V device of reverse_comparator, reverse bench | 2.41 V over both benches | 2.19 V (XKPE, armed_b_low, passive case) |
+| largest 1.8 V device of reverse_comparator, deadtime bench | 2.41 V over both benches | 2.15 V (XKNA, armed at 2.15 V) |
 | mn_off and mp_off (gate driver's sense), at XDNN, XDPN, XSNB | 2.12 to 2.13 V | 2.12 to 2.13 V |
 | MN driver, XMN2N to XMN3P | 2.08 to 2.09 V | 2.08 to 2.09 V |
 
