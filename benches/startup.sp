@@ -58,8 +58,10 @@ alter renable 1e12
 .endc
 
 * Run length and the time points allowed for each 2 us section
+* At ss_cold MN's turn-on after each ps edge comes 3 ns sooner as vout passes 2.0 V at about
+* 125 us, and the duty loop needs the last 10 us to follow.
 .control
-let run_stop = 130u
+let run_stop = 140u
 let section_points = 10000
 .endc
 .include benches/board/transient.spice
