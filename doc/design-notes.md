@@ -321,17 +321,15 @@ gives 20 to 60 mV on the outputs.
 Still open:
 - rearm_mid falls to -0.36 V when idle_ok falls at the first MN pulse after passive mode with
   settled low, and block_mid to -0.34 V in passive mode. Each of these gates has one order of
-  events that leaves its node floating at vss.
-- sense falls to -0.43 V at lx's fall with vout at 4.8 V: XSO's gate-drain charge from lx into
-  the diode XSD, which has no pull-up below vss.
+  events that leaves its node floating at vss. XRAN and XBNA, on those nodes, are now
+  g5v0d10v5 (see below).
+- sense fell to -0.43 V at lx's fall with vout at 4.8 V: XSO's gate-drain charge from lx into
+  the diode XSD, which has no pull-up below vss. The follower XSK now holds it (see below).
 - mn_off and mp_off overshoot vdd by 0.12 to 0.15 V, kicked through the gate-drain charge of
   the g5v0d10v5 sense and down-shift devices on gn and sense.
-- MN's driver: vdrv rises to 2.08 V through its 1 ohm in the deadtime bench, which has no
-  decoupling on vdrv, and gn falls 0.11 V below pgnd at lx's rise. A copy of the deadtime bench
-  at ff_hot with pgnd and vdrv each on a 1 nH bond wire and 220 pF MIM from vdrv to pgnd, as at
-  the top level, reads vdrv - pgnd ringing from 1.70 to 2.22 V and pgnd from -0.23 to +0.25 V
-  (vout 4.8 and 5.15 V). XMN2N, XMN2P, XMN3N and XMN3P then see 2.23 to 2.25 V, with n1 and gn
-  0.05 to 0.11 V below pgnd. The non-overlap in that copy is 5.92 to 7.70 ns.
+- MN's driver: vdrv rose to 2.08 V through its 1 ohm in the deadtime bench and rang to 2.22 V
+  against pgnd on bond wires, with its last two stages in 1.8 V devices. Those stages are now
+  g5v0d10v5 (see Grounds and top level).
 - armed_b_low and allow_low rise 0.15 to 0.24 V above vdd in passive mode.
 
 **Passive mode opened MP with forward current from vout = 0.** In the start-up from vout = 0
@@ -883,7 +881,12 @@ the comparator's allow high while the supply selector picks vdd let vout rise fr
 60 us of passive mode at tt, but it was withdrawn. After a link loss at ff_hot, vout fell below
 vdd (1.98 V) within 25 us, MP was then held on with no link, and CL pumped the resonator through
 MP and the bridge: IL reached -218 mA and V2 4.48 V. Passive mode needs a forward detector that
-works from vout = 0 and never turns MP on in reverse. Open.
+works from vout = 0 and never turns MP on in reverse. The forward-only MP drive removed the
+reverse conduction, and the zero-current decision held off below MP's threshold with the dwell
+re-arm (MP drive notes) let passive mode charge CL from zero: vout at 64 us reads 2.07, 1.63 and
+2.56 V at tt, ss_cold and ff_hot in the start-up from vout = 0, with IL no lower than -4.9 mA in
+passive mode (`signoff sim benches/stress/events.toml startup`, before MN's driver moved to
+g5v0d10v5).
 
 **Runs stall at a V2 crossing with current in L.** Every run that stopped early stopped at a V2
 crossing with 8 to 60 mA still in L, where PWM at D = 0.40 and near its settled vout leaves
