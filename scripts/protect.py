@@ -25,7 +25,10 @@ PNPS = [
     "i(@q.xdut.xbridge.xqp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])",
     "i(@q.xdut.xbridge.xqn.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])",
 ]
-CLAMP = "i(vclamp)"
+CLAMP_SHUNTS = [
+    "i(@m.xdut.xclamp.xsp.msky130_fd_pr__nfet_g5v0d10v5[id])",
+    "i(@m.xdut.xclamp.xsn.msky130_fd_pr__nfet_g5v0d10v5[id])",
+]
 
 # Bench, corner, condition and the time of its event
 RUNS = [
@@ -184,8 +187,8 @@ def measure(bench, waves, event, run_stop=None):
     figures["lx_above_well_v"] = extreme(time, lx - well, start=start)
     figures["substrate_peak_ma"] = tuple(np.multiply(extreme(time, substrate, start=start), (1e3, 1)))
     figures["substrate_mean_ua"] = time_mean(time, substrate, start=start) * 1e6
-    if CLAMP in waves:
-        figures["clamp_max_ma"] = tuple(np.multiply(extreme(time, waves[CLAMP]), (1e3, 1)))
+    clamp = sum(wave(waves, name) for name in CLAMP_SHUNTS)
+    figures["clamp_max_ma"] = tuple(np.multiply(extreme(time, clamp), (1e3, 1)))
     if run_stop is not None and time[-1] < run_stop - 0.1e-6:
         checks.append(("run reaches its end", "%.1f us" % (time[-1] * 1e6), "%.1f us" % (run_stop * 1e6), False))
     checks.append(("max(V(lx) - V(well))", "%.3f V" % figures["lx_above_well_v"][0],
@@ -377,9 +380,8 @@ def markdown(results, command):
            "are taken from the event on, because the bench start raises pwm_en while vout is still "
            "on its hold ramp. MP counts as on while its gate is below half of max(vout, vdd), and MN "
            "while its gate is above the bench's replica threshold." % JUNCTION_LOW_LIMIT, ""]
-    clamp = any("clamp_max_ma" in result["figures"] for result in results)
-    if not clamp:
-        out += ["The circuit has no shunt clamp on ac_p and ac_n, so no clamp current is printed.", ""]
+    out += ["The clamp current is the sum of the drain currents of the two shunts, from the "
+            "terminals into pgnd.", ""]
     out += ["## Results", "", "| Run | Corner | Condition | Verdict |", "|---|---|---|---|"]
     for result in results:
         out.append("| %s | %s | %s | %s |" % (result["bench"], result["corner"], result["condition"],

@@ -54,7 +54,14 @@ def board(time, widths, il_low, lx_low, mp_stop, vrect_low=None, ac_n_low=None, 
     }
     for name in protect.PNPS:
         waves[name] = np.full_like(time, -1e-6)
+    for name in protect.CLAMP_SHUNTS:
+        waves[name] = np.zeros_like(time)
     return waves
+
+
+def shunt_pulse(time, centre, peak):
+    """A triangular shunt current of 0.2 us at its base."""
+    return peak * np.clip(1 - np.abs(time - centre) / 0.1e-6, 0, None)
 
 
 def main():
@@ -116,6 +123,28 @@ def main():
         expect_true("a run without vss is refused", False)
     except KeyError:
         expect_true("a run without vss is refused", True)
+
+    # Clamp current, each shunt largest in turn, and both at once
+    p_shunt, n_shunt = protect.CLAMP_SHUNTS
+    for first, second, when in ((p_shunt, n_shunt, 7e-6), (n_shunt, p_shunt, 7e-6)):
+        waves = board(time, [400e-9] * 10, -0.035, 0.5, 5.8e-6)
+        waves[first] = shunt_pulse(time, 7e-6, 0.12)
+        waves[second] = shunt_pulse(time, 9e-6, 0.08)
+        figures, checks = protect.measure("link_loss", waves, 4e-6)
+        expect("largest clamp current, %s first" % first.split(".")[3], figures["clamp_max_ma"][0], 120.0, 0.01)
+        expect("time of the largest clamp current", figures["clamp_max_ma"][1], when, 1e-9)
+    waves = board(time, [400e-9] * 10, -0.035, 0.5, 5.8e-6)
+    waves[p_shunt] = shunt_pulse(time, 8e-6, 0.06)
+    waves[n_shunt] = shunt_pulse(time, 8e-6, 0.06)
+    figures, checks = protect.measure("link_loss", waves, 4e-6)
+    expect("both shunts at once add", figures["clamp_max_ma"][0], 120.0, 0.01)
+    waves = board(time, [400e-9] * 10, -0.035, 0.5, 5.8e-6)
+    del waves[n_shunt]
+    try:
+        protect.measure("link_loss", waves, 4e-6)
+        expect_true("a run without the clamp currents is refused", False)
+    except KeyError:
+        expect_true("a run without the clamp currents is refused", True)
 
     # Edges that go on to the end of the run
     waves = board(time, [400e-9] * 10, -0.035, 0.5, 5.8e-6)

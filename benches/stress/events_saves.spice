@@ -6,3 +6,4 @@
 + @q.xdut.xswitches.xqlx.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]
 + @q.xdut.xbridge.xqp.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]
 + @q.xdut.xbridge.xqn.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ic]
++ @m.xdut.xclamp.xsp.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xclamp.xsn.msky130_fd_pr__nfet_g5v0d10v5[id]
