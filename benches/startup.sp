@@ -18,7 +18,7 @@ Start-up of the whole rectifier with the sequencer, D = 0.40, RL = 50 ohm
 * far below V2's first peaks and drew 61 mA through a crossing at ss_cold while the high side's
 * gate compensation was still settling, and the run stopped there at 4.66 us. MP now conducts
 * only forward current, so a held vout above V2 cannot pump the link.
-.param dduty=0.40 rl=50 mstart=0.72 amplitude_ratio={vpeak > 2.75 ? 1.536 : (vpeak > 2.25 ? 1.525 : 1.539)} hold_ramp=1u enable_time=1
+.param dduty=0.40 rl=50 mstart=0.72 amplitude_ratio={vpeak > 2.75 ? 1.536 : (vpeak > 2.25 ? 1.550 : 1.539)} hold_ramp=1u enable_time=1
 .include benches/board/whole.spice
 
 * Hold vout at its passive-mode value until the count is nearly done

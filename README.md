@@ -14,6 +14,7 @@ peak-detection bridge stays near 0.6, and no DC-DC converter has to follow.
                           C2         |  bridge   |--------^^^^^^------+---- MP ----+-- vout -- CL, RL
                           +-- ac_n --+-----------+                    |  (well sw) |
                                 |       |   freewheel vrect-pgnd      MN          ovp (trip 5.15 V)
+                                |       |   clamps ac_p, ac_n-pgnd    |            |
                              sync_p  sync_n  (core)                   |            |
                                 |       |                            pgnd      drive: deadtime,
                               ps_p    ps_n --> one-shots, latch, ramp CC, E1 --> shifter, drivers,
@@ -29,7 +30,8 @@ control blocks and the substrate through vss, each on its own bond wire. At ever
 pgnd-referenced comparator switches a freewheel device from vrect to pgnd on while vrect is below
 pgnd, so vrect and the terminals stay near ground. MP turns on only after lx has risen above vout
 and opens near zero current, so it works as a diode in passive mode from vout = 0 and never
-returns charge from CL into the link. The start-up sequencer (rtl/sequencer.sv,
+returns charge from CL into the link. Where the link is left unloaded (a reset at full output),
+a shunt clamp on each terminal holds it below about 4.7 V. The start-up sequencer (rtl/sequencer.sv,
 [doc/sequencer.md](doc/sequencer.md)) holds the rectifier in passive-diode mode for 32
 synchronizer periods after reset and then enables the PWM, through the over-voltage comparator.
 A real-number SystemVerilog model (model/rectifier.sv) gives M(D), PF and efficiency from the

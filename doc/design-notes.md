@@ -809,6 +809,16 @@ gate a threshold above vcn, above about 1.3 V of V2. Fix: each gate is held at v
 of res_high_po. The same run then counted 63 passive half periods with none bad, the terminals
 sat within 10 mV of vss at the first crossings, and the first MN pulse came at 64.0 us.
 
+**Duty off its target at the end of the start-up run at ss_cold.** With the sequence clean, the
+start-up bench at ss_cold read MN's duty at 0.4066 over its final two V2 periods (0.005 allowed),
+so it printed no figure. A copy with MN's gate saved showed why: MN's turn-on after each ps edge
+came 3 ns sooner (18.2 to 15.0 ns) as the free-running vout passed 2.0 V in the run's last 5 us,
+and the duty loop, with a time constant of about 7 us, could not follow before the run ended.
+Tried: twice the loop gain, which left 0.4045 and then 0.4048 after MN's driver moved to
+g5v0d10v5. Fix: the run goes to 140 us with twice the gain, and reads 0.3996 at ss_cold and
+0.3997 at ff_hot. vout still rises at the end of the run, so VPEAK moved with the longer run, and
+at tt it read 2.542 V against 2.5 V; the tt transmitter ratio went from 1.525 to 1.550.
+
 ## Model
 
 The model (model/rectifier.sv) is compared with the transistors by the command bench `model`
