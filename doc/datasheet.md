@@ -27,7 +27,10 @@ it off once the bridge takes the current back. MP's gate and its well are driven
 max(vout, vdd), so MP is controlled from vout = 0. MP turns on after MN only once lx has risen
 about 0.5 V above vout, and a zero-current comparator opens it within 18 ns of IL's zero, so CL
 never drives charge back into the resonator (reverse bench: at most 6.6 mA of reverse current).
-An over-voltage comparator on vout clears the PWM above 5.15 V and releases it at 5.06 V.
+An over-voltage comparator on vout clears the PWM above 5.15 V and releases it at 5.06 V. A
+shunt clamp on each terminal, referenced to vref, takes current into pgnd above about 4.5 V (1 mA
+at 4.43 to 4.52 V over the corners, clamp bench) and holds V2 below about 4.85 V where the link is
+left unloaded, as after a reset at full output. It draws at most 2 uA from a terminal at 3.8 V.
 
 With a loss resistance R in the power path (bridge, switches, L's DCR and bond wires),
 
@@ -48,13 +51,13 @@ the next synchronizer edge. When no ps_p edge arrives for 80 clocks of its 10 MH
 V2 periods), it clears pwm_en and counts again.
 
 Note these limits of the present revision, each with its runs in the open items:
-- At ss_cold the start-up bench counts an early ps_n edge in its first microseconds, where V2 is
-  near 0.1 V and no bridge channel holds the terminals, and the bench start of the D = 0.40 run
-  takes the terminals to -0.43 V against vss while V2 is still small.
+- At ss_cold the bench start of the D = 0.40 run and the start-up from vout = 0 take vrect or a
+  terminal to -0.31 to -0.32 V against vss for a moment while V2 is still small, against -0.3 V.
 - lx rises up to 0.59 V above MP's well at MN's turn-off with vout at 1.2 V or below, against the
   plan's 0.3 V.
-- Several 1.8 V devices of MP's drive and MN's driver see 2.0 to 2.4 V at ff_hot at the switch
-  edges, against 1.98 V.
+- At ff_hot, where the supplies sit at the 1.8 V devices' 1.98 V rating, vdd - vss reaches
+  1.99 V at MP's edges and many 1.8 V devices of MP's drive and the ramp are kicked 10 to 200 mV
+  past a rail by fast edges. MN's driver is g5v0d10v5 and sees no such limit.
 
 ## Pins
 
