@@ -6,7 +6,7 @@ These runs simulate the whole rectifier outside CI, as the row benches do, with 
 
 IL is the current in the boost inductor from vrect to lx, so a negative IL flows back from vout into the link. vrect, the high side's n-well, and the n+ terminals ac_p and ac_n must stay above -0.3 V against vss, so that their junctions to the substrate stay off. The substrate current is the collector current of the parasitic PNPs of MP and of the bridge, positive into the substrate. In the reset and link-loss runs it and lx against the well are taken from the event on, because the bench start raises pwm_en while vout is still on its hold ramp. MP counts as on while its gate is below half of max(vout, vdd), and MN while its gate is above the bench's replica threshold.
 
-The circuit has no shunt clamp on ac_p and ac_n, so no clamp current is printed.
+The clamp current is the sum of the drain currents of the two shunts, from the terminals into pgnd.
 
 ## Results
 
@@ -16,168 +16,174 @@ The circuit has no shunt clamp on ac_p and ac_n, so no clamp current is printed.
 | startup | ss_cold | from VOUT = 0, passive mode, then PWM at D = 0.40, RL = 50 ohm | **fail** |
 | startup | ff_hot | from VOUT = 0, passive mode, then PWM at D = 0.40, RL = 50 ohm | **fail** |
 | reset_d40 | tt | pwm_en cleared in PWM at D = 0.40, RL = 50 ohm | pass |
-| reset_full | tt | pwm_en cleared at D = 0.60, RL = 150 ohm, VPEAK = 3.0 V, vout 4.35 V | **fail** |
+| reset_full | tt | pwm_en cleared at D = 0.60, RL = 150 ohm, VPEAK = 3.0 V, vout 4.35 V | pass |
 | link_loss | ff_hot | transmitter stopped in PWM at D = 0.40, RL = 50 ohm | **fail** |
 
 ## startup at tt
 
 | Figure | Value |
 |---|---|
-| Most negative IL | -6.93 mA at 8.92 us |
-| Lowest of vrect, ac_p and ac_n against vss | -0.197 V at 65.73 us |
-| Largest abs(V2) | 3.66 V at 8.45 us |
-| Largest V(ac_p) | 3.59 V at 7.43 us |
-| Largest V(ac_n) | 3.66 V at 8.45 us |
-| Largest vout | 2.56 V at 139.23 us |
-| vout at the end | 2.47 V |
-| max(V(lx) - V(well)) | 0.673 V at 75.15 us |
-| Substrate current, peak | 20 mA at 68.23 us |
-| Substrate current, mean | 1.32 uA |
-| Substrate current, mean in passive mode | 1.03 uA |
-| vout when pwm_en rises | 0.34 V |
-| First ten MN on-times, worst error against D TL | 3.54 % |
-| Mean MN on-time over the last ten pulses | 401 ns |
+| Most negative IL | -7.94 mA at 139.82 us |
+| Lowest of vrect, ac_p and ac_n against vss | -0.24 V at 4.68 us |
+| Largest abs(V2) | 3.74 V at 40.38 us |
+| Largest V(ac_p) | 3.71 V at 43.39 us |
+| Largest V(ac_n) | 3.73 V at 40.38 us |
+| Largest clamp current | 1.36e-05 mA at 14.64 us |
+| Largest vout | 2.63 V at 139.22 us |
+| vout at the end | 2.54 V |
+| max(V(lx) - V(well)) | 0.484 V at 2.38 us |
+| Substrate current, peak | 146 mA at 3.68 us |
+| Substrate current, mean | 12.3 uA |
+| Substrate current, mean in passive mode | 25.7 uA |
+| vout when pwm_en rises | 2.07 V |
+| First ten MN on-times, worst error against D TL | 3.58 % |
+| Mean MN on-time over the last ten pulses | 400 ns |
 | End of the run | 140 us |
-| First ten MN on-times | 398, 386, 386, 386, 386, 386, 386, 386, 386, 386 ns |
+| First ten MN on-times | 386, 386, 398, 386, 386, 386, 386, 386, 386, 386 ns |
 
 | Check | Value | Limit | Result |
 |---|---|---|---|
-| max(V(lx) - V(well)) | 0.673 V | < 0.3 V | **fail** |
-| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.197 V | >= -0.3 V | pass |
-| max V(ac_p), V(ac_n) | 3.66 V | <= 5.0 V | pass |
-| first ten MN on-times against D TL | 10 pulses, worst 3.5% | 10 pulses within 10% | pass |
+| max(V(lx) - V(well)) | 0.484 V | < 0.3 V | **fail** |
+| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.240 V | >= -0.3 V | pass |
+| max V(ac_p), V(ac_n) | 3.73 V | <= 5.0 V | pass |
+| first ten MN on-times against D TL | 10 pulses, worst 3.6% | 10 pulses within 10% | pass |
 
 ## startup at ss_cold
 
 | Figure | Value |
 |---|---|
-| Most negative IL | -7.01 mA at 139.83 us |
-| Lowest of vrect, ac_p and ac_n against vss | -0.149 V at 64.72 us |
-| Largest abs(V2) | 3.1 V at 8.49 us |
-| Largest V(ac_p) | 3.07 V at 7.46 us |
-| Largest V(ac_n) | 3.09 V at 8.49 us |
-| Largest vout | 2.02 V at 139.23 us |
-| vout at the end | 1.94 V |
-| max(V(lx) - V(well)) | 0.631 V at 89.19 us |
-| Substrate current, peak | 23.5 mA at 64.49 us |
-| Substrate current, mean | 1.11 uA |
-| Substrate current, mean in passive mode | 0.878 uA |
-| vout when pwm_en rises | 0.0279 V |
-| First ten MN on-times, worst error against D TL | 18.6 % |
-| Mean MN on-time over the last ten pulses | 401 ns |
+| Most negative IL | -7.8 mA at 136.83 us |
+| Lowest of vrect, ac_p and ac_n against vss | -0.332 V at 5.68 us |
+| Largest abs(V2) | 3.1 V at 46.39 us |
+| Largest V(ac_p) | 3.02 V at 49.38 us |
+| Largest V(ac_n) | 3.09 V at 46.39 us |
+| Largest clamp current | 4.72e-08 mA at 65.77 us |
+| Largest vout | 2.1 V at 139.23 us |
+| vout at the end | 2.03 V |
+| max(V(lx) - V(well)) | 0.483 V at 3.23 us |
+| Substrate current, peak | 233 mA at 4.66 us |
+| Substrate current, mean | 20.9 uA |
+| Substrate current, mean in passive mode | 44.8 uA |
+| vout when pwm_en rises | 1.64 V |
+| First ten MN on-times, worst error against D TL | 13.9 % |
+| Mean MN on-time over the last ten pulses | 400 ns |
 | End of the run | 140 us |
-| First ten MN on-times | 474, 456, 455, 456, 456, 456, 456, 456, 456, 456 ns |
+| First ten MN on-times | 453, 453, 454, 454, 454, 455, 455, 455, 456, 456 ns |
 
 | Check | Value | Limit | Result |
 |---|---|---|---|
-| max(V(lx) - V(well)) | 0.631 V | < 0.3 V | **fail** |
-| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.149 V | >= -0.3 V | pass |
+| max(V(lx) - V(well)) | 0.483 V | < 0.3 V | **fail** |
+| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.332 V | >= -0.3 V | **fail** |
 | max V(ac_p), V(ac_n) | 3.09 V | <= 5.0 V | pass |
-| first ten MN on-times against D TL | 10 pulses, worst 18.6% | 10 pulses within 10% | **fail** |
+| first ten MN on-times against D TL | 10 pulses, worst 13.9% | 10 pulses within 10% | **fail** |
 
 ## startup at ff_hot
 
 | Figure | Value |
 |---|---|
-| Most negative IL | -7.56 mA at 6.88 us |
-| Lowest of vrect, ac_p and ac_n against vss | -0.272 V at 65.73 us |
-| Largest abs(V2) | 4.2 V at 8.40 us |
-| Largest V(ac_p) | 4.18 V at 9.40 us |
-| Largest V(ac_n) | 4.19 V at 8.40 us |
-| Largest vout | 3.15 V at 139.22 us |
-| vout at the end | 3.03 V |
-| max(V(lx) - V(well)) | 0.477 V at 65.26 us |
-| Substrate current, peak | 17.4 mA at 68.18 us |
-| Substrate current, mean | 1.7 uA |
-| Substrate current, mean in passive mode | 1.95 uA |
-| vout when pwm_en rises | 1.34 V |
-| First ten MN on-times, worst error against D TL | 16 % |
-| Mean MN on-time over the last ten pulses | 405 ns |
+| Most negative IL | -8.55 mA at 139.82 us |
+| Lowest of vrect, ac_p and ac_n against vss | -0.231 V at 9.60 us |
+| Largest abs(V2) | 4.37 V at 38.37 us |
+| Largest V(ac_p) | 4.32 V at 41.39 us |
+| Largest V(ac_n) | 4.36 V at 38.37 us |
+| Largest clamp current | 0.072 mA at 38.39 us |
+| Largest vout | 3.17 V at 139.22 us |
+| vout at the end | 3.06 V |
+| max(V(lx) - V(well)) | 0.349 V at 2.26 us |
+| Substrate current, peak | 146 mA at 3.67 us |
+| Substrate current, mean | 14.8 uA |
+| Substrate current, mean in passive mode | 30.9 uA |
+| vout when pwm_en rises | 2.56 V |
+| First ten MN on-times, worst error against D TL | 15.6 % |
+| Mean MN on-time over the last ten pulses | 400 ns |
 | End of the run | 140 us |
-| First ten MN on-times | 348, 337, 336, 336, 336, 336, 336, 336, 336, 336 ns |
+| First ten MN on-times | 338, 338, 347, 338, 338, 338, 338, 338, 338, 338 ns |
 
 | Check | Value | Limit | Result |
 |---|---|---|---|
-| max(V(lx) - V(well)) | 0.477 V | < 0.3 V | **fail** |
-| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.272 V | >= -0.3 V | pass |
-| max V(ac_p), V(ac_n) | 4.19 V | <= 5.0 V | pass |
-| first ten MN on-times against D TL | 10 pulses, worst 16.0% | 10 pulses within 10% | **fail** |
+| max(V(lx) - V(well)) | 0.349 V | < 0.3 V | **fail** |
+| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.231 V | >= -0.3 V | pass |
+| max V(ac_p), V(ac_n) | 4.36 V | <= 5.0 V | pass |
+| first ten MN on-times against D TL | 10 pulses, worst 15.6% | 10 pulses within 10% | **fail** |
 
 ## reset_d40 at tt
 
 | Figure | Value |
 |---|---|
-| Most negative IL | -8.37 mA at 40.82 us |
-| Lowest of vrect, ac_p and ac_n against vss | -0.133 V at 78.98 us |
-| Largest abs(V2) | 4.39 V at 52.34 us |
-| Largest V(ac_p) | 4.27 V at 51.32 us |
-| Largest V(ac_n) | 4.38 V at 52.34 us |
-| Largest vout | 2.64 V at 30.22 us |
-| vout at the end | 1.56 V |
-| max(V(lx) - V(well)) | 0.266 V at 70.24 us |
-| Substrate current, peak | 12.3 mA at 51.06 us |
-| Substrate current, mean | -0.936 uA |
+| Most negative IL | -8.38 mA at 9.82 us |
+| Lowest of vrect, ac_p and ac_n against vss | -0.16 V at 54.85 us |
+| Largest abs(V2) | 4.23 V at 51.30 us |
+| Largest V(ac_p) | 4.22 V at 51.30 us |
+| Largest V(ac_n) | 4.17 V at 54.42 us |
+| Largest clamp current | 5.52e-06 mA at 54.85 us |
+| Largest vout | 2.65 V at 30.22 us |
+| vout at the end | 2.08 V |
+| max(V(lx) - V(well)) | 0.287 V at 51.20 us |
+| Substrate current, peak | 13.2 mA at 51.20 us |
+| Substrate current, mean | 0.321 uA |
 | vout at the reset | 2.54 V |
 | Largest abs(V2) before the event | 2.55 V at 31.28 us |
-| Largest abs(V2) after the event | 4.39 V at 52.34 us |
-| Largest abs(V2), 10 to 5 us before the end | 3.26 V at 74.46 us |
-| Largest abs(V2), last 5 us | 3.29 V at 78.47 us |
-| Most negative IL after the event | -8.3 mA at 50.81 us |
+| Largest abs(V2) after the event | 4.23 V at 51.30 us |
+| Largest abs(V2), 10 to 5 us before the end | 3.52 V at 74.42 us |
+| Largest abs(V2), last 5 us | 3.54 V at 78.41 us |
+| Most negative IL after the event | -8.31 mA at 50.81 us |
 | End of the run | 80 us |
 
 | Check | Value | Limit | Result |
 |---|---|---|---|
-| max(V(lx) - V(well)) | 0.266 V | < 0.3 V | pass |
-| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.133 V | >= -0.3 V | pass |
-| max V(ac_p), V(ac_n) | 4.38 V | <= 5.0 V | pass |
-| V2 envelope in the last 5 us against the 5 us before | 3.29 V against 3.26 V | not rising by more than 1% | pass |
+| max(V(lx) - V(well)) | 0.287 V | < 0.3 V | pass |
+| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.160 V | >= -0.3 V | pass |
+| max V(ac_p), V(ac_n) | 4.22 V | <= 5.0 V | pass |
+| V2 envelope in the last 5 us against the 5 us before | 3.54 V against 3.52 V | not rising by more than 1% | pass |
 
 ## reset_full at tt
 
 | Figure | Value |
 |---|---|
-| Most negative IL | -8.95 mA at 23.76 us |
-| Lowest of vrect, ac_p and ac_n against vss | -0.242 V at 11.39 us |
-| Largest abs(V2) | 6.13 V at 25.26 us |
-| Largest V(ac_p) | 6.13 V at 25.26 us |
-| Largest V(ac_n) | 5.97 V at 28.47 us |
-| Largest vout | 3.97 V at 23.34 us |
-| vout at the end | 3.17 V |
-| max(V(lx) - V(well)) | 0.231 V at 27.18 us |
-| Substrate current, peak | 18.3 mA at 25.00 us |
-| Substrate current, mean | -0.983 uA |
-| vout at the reset | 3.75 V |
-| Largest abs(V2) before the event | 3 V at 22.21 us |
-| Largest abs(V2) after the event | 6.13 V at 25.26 us |
-| Largest abs(V2), 10 to 5 us before the end | 3.9 V at 48.48 us |
-| Largest abs(V2), last 5 us | 4.14 V at 51.49 us |
-| Most negative IL after the event | -8.77 mA at 25.70 us |
+| Most negative IL | -7.79 mA at 23.75 us |
+| Lowest of vrect, ac_p and ac_n against vss | -0.247 V at 9.41 us |
+| Largest abs(V2) | 4.85 V at 25.05 us |
+| Largest V(ac_p) | 4.82 V at 25.04 us |
+| Largest V(ac_n) | 4.75 V at 26.15 us |
+| Largest clamp current | 451 mA at 25.06 us |
+| Largest vout | 4.76 V at 23.34 us |
+| vout at the end | 3.68 V |
+| max(V(lx) - V(well)) | 0.255 V at 53.54 us |
+| Substrate current, peak | 20.4 mA at 24.57 us |
+| Substrate current, mean | -1.36 uA |
+| vout at the reset | 4.5 V |
+| Largest abs(V2) before the event | 3.54 V at 22.21 us |
+| Largest abs(V2) after the event | 4.85 V at 25.05 us |
+| Largest abs(V2), 10 to 5 us before the end | 4.6 V at 44.38 us |
+| Largest abs(V2), last 5 us | 4.6 V at 53.38 us |
+| Most negative IL after the event | -5.42 mA at 24.60 us |
 | End of the run | 54 us |
 
 | Check | Value | Limit | Result |
 |---|---|---|---|
-| max(V(lx) - V(well)) | 0.231 V | < 0.3 V | pass |
-| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.242 V | >= -0.3 V | pass |
-| max V(ac_p), V(ac_n) | 6.13 V | <= 5.0 V | **fail** |
-| V2 envelope in the last 5 us against the 5 us before | 4.14 V against 3.90 V | not rising by more than 1% | **fail** |
+| max(V(lx) - V(well)) | 0.255 V | < 0.3 V | pass |
+| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.247 V | >= -0.3 V | pass |
+| max V(ac_p), V(ac_n) | 4.82 V | <= 5.0 V | pass |
+| V2 envelope in the last 5 us against the 5 us before | 4.60 V against 4.60 V | not rising by more than 1% | pass |
 
 ## link_loss at ff_hot
 
 | Figure | Value |
 |---|---|
-| Most negative IL | -9.62 mA at 43.32 us |
-| Lowest of vrect, ac_p and ac_n against vss | -0.143 V at 19.22 us |
-| Largest abs(V2) | 3.07 V at 7.30 us |
-| Largest V(ac_p) | 3.04 V at 7.30 us |
-| Largest V(ac_n) | 3.03 V at 34.28 us |
-| Largest vout | 3.18 V at 35.22 us |
+| Most negative IL | -9.81 mA at 43.32 us |
+| Lowest of vrect, ac_p and ac_n against vss | -0.129 V at 19.22 us |
+| Largest abs(V2) | 3.07 V at 31.27 us |
+| Largest V(ac_p) | 3.06 V at 31.22 us |
+| Largest V(ac_n) | 3.05 V at 32.23 us |
+| Largest clamp current | 0.00032 mA at 19.22 us |
+| Largest vout | 3.19 V at 35.22 us |
 | vout at the end | 1.72 V |
-| max(V(lx) - V(well)) | 0.133 V at 37.50 us |
-| Substrate current, peak | 14 mA at 36.22 us |
+| max(V(lx) - V(well)) | 0.129 V at 37.51 us |
+| Substrate current, peak | 14.9 mA at 36.22 us |
 | Substrate current, mean | -3.03 uA |
-| Most negative IL after the event | -9.62 mA at 43.32 us |
+| Most negative IL after the event | -9.81 mA at 43.32 us |
 | Last synchronizer edge | 65.1 us |
-| Largest abs(V2) from 2 us before the last edge | 0.0548 V at 63.96 us |
+| Largest abs(V2) from 2 us before the last edge | 0.0553 V at 63.95 us |
 | MP's last turn-off after the last edge | -21.8 us |
 | MN's last turn-off after the last edge | 0.497 us |
 | pwm_en cleared by the sequencer model | none |
@@ -186,10 +192,10 @@ The circuit has no shunt clamp on ac_p and ac_n, so no clamp current is printed.
 
 | Check | Value | Limit | Result |
 |---|---|---|---|
-| max(V(lx) - V(well)) | 0.133 V | < 0.3 V | pass |
-| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.143 V | >= -0.3 V | pass |
-| max V(ac_p), V(ac_n) | 3.04 V | <= 5.0 V | pass |
-| synchronizer edges stop before the run ends | last edge 28.94 us after the loss, run ends 1.06 us after it | edges stop at least 2 us before the end | **fail** |
-| MP off within two half periods of the last edge | -21.83 us | <= 2 us | pass |
+| max(V(lx) - V(well)) | 0.129 V | < 0.3 V | pass |
+| min of V(vrect), V(ac_p), V(ac_n) against V(vss) | -0.129 V | >= -0.3 V | pass |
+| max V(ac_p), V(ac_n) | 3.06 V | <= 5.0 V | pass |
+| synchronizer edges stop before the run ends | last edge 28.92 us after the loss, run ends 1.08 us after it | edges stop at least 2 us before the end | **fail** |
+| MP off within two half periods of the last edge | -21.81 us | <= 2 us | pass |
 | MN off within two half periods of the last edge | 0.50 us | <= 2 us | pass |
 | min V(lx) after the loss | -0.505 V | >= -0.3 V | **fail** |
