@@ -557,6 +557,14 @@ The start-up bench, which had stalled in passive mode at 37.9 us, ran its 130 us
 both terminals above -0.150 V and the first MN pulse at 63.9 us. It printed no figure, because
 VPEAK at the end read 2.473 V, 1.1% off its target.
 
+**Passive inrush through the high side's junction at start-up.** Once passive mode charged CL
+from vout = 0, the start-up runs of `make events` showed up to 120 mA in L in the first 5 us, while
+the high side's gate compensation was still settling. At tt ac_p stood 0.78 V above vrect at
+3.7 us, so the inrush flowed through the high side's p+ to n-well junction, and the bridge's
+estimated PNPs carried 142 mA (tt), 229 mA (ss_cold) and 146 mA (ff_hot) peak into the substrate.
+Before that fix passive mode barely charged CL and the peaks were 17 to 24 mA. Open: the high
+side's compensation must settle within the first V2 periods, or the passive inrush be limited.
+
 ## Grounds and top level
 
 The power path returns through pgnd (MN, the bridge's low side and the freewheel), the control
