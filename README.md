@@ -84,12 +84,10 @@ planted faults caught. The worst figure of each row in that CI run matches this 
 | Power factor, stretch | >= 0.97 at tt | 0.966 (missed) | | | ext | d40_rl50 |
 | PCE at D = 0.32, stretch | >= 85% at tt | 95.0% | | | ext | d32_rl50 |
 
-The start-up bench at ss_cold runs its 130 us but prints no figure: ps_n fires about 60 ns early
-in the first microseconds, where V2 is near 0.1 V and both terminals float above vss, and MN's
-duty at the end reads 0.4065. The lowest junction voltage at ss_cold (-0.43 V) comes in the bench
-start of the D = 0.40 run, while V2 is still about 0.4 V; from the first microseconds on it stays
-above -0.20 V. The D = 0.60 run at tt goes through its 100 us but its VPEAK reads 2.16 V and vout
-still drifts by 2.2%, so it prints no M. All three stand in the open items.
+The lowest junction voltage at ss_cold (-0.31 V) comes in the bench start of the D = 0.40 run,
+while V2 is still small; from the first microseconds on it stays above -0.20 V. The D = 0.60 run
+at tt goes through its 100 us but its VPEAK reads 2.16 V and vout still drifts by 2.2%, so it
+prints no M. Both stand in the open items.
 
 Only a run of `signoff run` that ends with **SIGNOFF PASS** is signed off. The rectifier is not:
 every row that is not met yet, and every part that is not built, stands in
