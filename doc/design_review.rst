@@ -296,10 +296,11 @@ now; every figure there names the bench and corner that made it.
      - major
      - The comparator's decisions work from vout = 0 and MP conducts only forward current.
      - reverse bench, passive case from vout = 0; the start-up from vout = 0 (make events)
-     - Built. In the reverse bench's passive case vout rises from 0 to 1.79, 1.74 and 1.84 V in
-       eight half periods with one MP turn-on each (tt, ss_cold, ff_hot). In the whole circuit's
-       start-up from vout = 0 (make events) passive mode still leaves vout at 0.34 V (tt) and
-       0.03 V (ss_cold) after 64 us (pending, passive_mode_from_zero).
+     - Built. In the reverse bench's passive case vout rises from 0 to 1.78, 1.72 and 1.82 V in
+       eight half periods (tt, ss_cold, ff_hot). In the whole circuit's start-up from vout = 0
+       (make events) passive mode brings vout to 2.07, 1.64 and 2.56 V in 64 us, with IL no lower
+       than -4.9 mA. The inrush then flows through a high-side junction while the bridge's
+       compensation settles (pending, startup_body_diode).
    * - 28
      - MP turns on after every MN pulse whatever the current, so IL reverses to -11.5 to -13.9 mA
        before the next synchronizer edge turns MP off, and after a link loss MP turns on into
@@ -344,7 +345,7 @@ now; every figure there names the bench and corner that made it.
      - minor
      - Fix the crossing path first and rerun the start-up before touching the ramp.
      - startup at every corner
-     - Closed by case 26. With the ramp unchanged the start-up bench runs its 130 us at every
+     - Closed by case 26. With the ramp unchanged the start-up bench runs its 140 us at every
        corner.
    * - 33
      - Each 100 us whole-circuit run takes 7 to 8 minutes when eight share the machine, and CI's 143
@@ -361,10 +362,11 @@ now; every figure there names the bench and corner that made it.
      - major
      - One ps edge per half period at every V2 amplitude from the smallest trip up.
      - startup at every corner; syncblock with a growing input
-     - Partly met. The synchronizer alone gives one edge in each period of an input growing from
-       zero at every corner (syncblock, growing_bad_periods = 0). In the start-up bench at
-       ss_cold ps_n still fires 60 ns early in the first microseconds, where V2 is about 0.1
-       V and both terminals float about 0.1 V above vss (pending, startup_sequence).
+     - Met. The synchronizer alone gives one edge in each period of an input growing from zero
+       at every corner (syncblock, growing_bad_periods = 0). In the start-up bench ps_n had fired
+       51 ns early at ss_cold, because the low-side gates rested 0.2 V below vcn and both
+       terminals floated 0.1 V above vss; with the gates held at vcn through 1 Mohm every corner
+       counts 32 passive periods with no bad half period (startup).
    * - 35
      - With MP open at zero current the stage runs discontinuous at D = 0.60, RL = 150 ohm, and an
        ovp tripping at 4.8 V would blank the M(0.6) row's own point.
