@@ -392,10 +392,11 @@ now; every figure there names the bench and corner that made it.
      - Decouple vdrv to pgnd on chip, make the devices that straddle the grounds g5v0d10v5, give
        every supply pad its own bond wire.
      - stress run at every corner
-     - Built: 220 pF from vdrv to pgnd, the freewheel's comparator and drive and MN's first driver
-       stage and gate sense in g5v0d10v5. In a deadtime bench copy with bond wires vdrv -
-       pgnd still rings to 2.22 V at ff_hot, so MN's last two 1.8 V stages see 2.23 to 2.25 V
-       (pending, stress_1v8_supply_bounce).
+     - Built: 220 pF from vdrv to pgnd with a 3 ohm, 650 pF damping leg, about 870 pF from vdd
+       to vss, and the freewheel's comparator and drive and every stage of MN's driver in
+       g5v0d10v5, so no 1.8 V device sits between vdrv and pgnd. In the stress run at D = 0.40,
+       ff_hot, vdd - vss still reaches 1.99 V at MP's edges, and vdd - pgnd and vdrv - pgnd
+       2.08 and 2.07 V from pgnd's bond wire (pending, stress_1v8_supply_bounce).
    * - 38
      - Driving the low-side pair on across the crossing carries no crossing current and shorts C2's
        current.
@@ -411,7 +412,7 @@ now; every figure there names the bench and corner that made it.
      - A level decision at lx about 0.5 V above vout in parallel with the MN-off report, with the
        well switch driven from the same decision.
      - deadtime bench (non-overlap rows and lx above the well over its vout points)
-     - Partly met. The non-overlap stays 6.80 to 9.36, 8.77 to 13.14 and 5.94 to 7.74 ns (tt,
+     - Partly met. The non-overlap stays 6.99 to 9.34, 9.30 to 13.24 and 6.02 to 7.76 ns (tt,
        ss_cold, ff_hot), and MP's substrate charge falls to 0.19 to 1.68 pC a period, but lx
        still rises 0.56 to 0.59 V above the well at vout of 1.2 V and below (pending,
        mp_well_overshoot).
