@@ -40,47 +40,44 @@ curves is the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The table gives each locked row at each corner. Each figure names its bench (run it with
-`signoff sim signoff/retimedrectifier.toml BENCH --corner CORNER`) and says where it comes from:
-schematic (sch) means the blocks' hand-written netlists, extracted (ext) means that the drawn core
-is simulated from its capacitance extraction of build/gds/core.gds (written by Magic) while the
-other blocks stay schematic, model means the real-number model (model/rectifier.sv), and RTL or
-routed means the sequencer. signoff's own table marks every row of this models configuration "on
-the schematic", whatever netlist a cell was simulated from. The whole-circuit and block figures
-come from single `signoff sim` runs of each bench at each corner on the netlists of commit
-ecc8cf5 (d40_rl50 and d32_rl50 at tt and ss_cold with the D = 0.32 deck's earlier transmitter
-ratio, which put VPEAK 0.6 and 0.7% high), and the deadtime figures from the run of commit
-6268e7f. The trip, logic and flow figures come from the CI run of commit 6268e7f: `.ci/run` on a
-clean clone with an empty HOME, 8 cores, 36.1 minutes and 230 CPU-minutes (user plus system), which
-ended SIGNOFF PASS for core and SIGNOFF OPEN for retimedrectifier with 15 of 18 rows and all three
-planted faults caught. The worst figure of each row in that CI run matches this table.
+The table gives each locked row at each corner. Each figure names its bench (run it with `signoff
+sim signoff/retimedrectifier.toml BENCH --corner CORNER`) and says where it comes from: schematic
+(sch) means the blocks' hand-written netlists, extracted (ext) means that the drawn core is
+simulated from its capacitance extraction of build/gds/core.gds (written by Magic) while the other
+blocks stay schematic, model means the real-number model (model/rectifier.sv), and RTL or routed
+means the sequencer. signoff's own table marks every row of this models configuration "on the
+schematic", whatever netlist a cell was simulated from. The figures come from the CI run of commit
+d6173c4: `.ci/run` on a clean clone with an empty HOME, 8 cores, 48.9 minutes and 293 CPU-minutes
+(user plus system), which ended SIGNOFF PASS for core and SIGNOFF OPEN for retimedrectifier with 17
+of 18 rows and all three planted faults caught. Each figure is the one that run printed for its
+bench and corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
 | Power factor, D = 0.40, RL = 50 ohm | >= 0.90 | 0.966 | 0.961 | 0.967 | ext | d40_rl50 |
-| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 128.8 mW | 82.6 mW | 187.6 mW | ext | d40_rl50 |
+| Output power, D = 0.40, RL = 50 ohm | >= 80 mW at tt | 129.0 mW | 82.7 mW | 187.9 mW | ext | d40_rl50 |
 | PWM cycles in the final ten V2 periods | 20 | 20 | 20 | 20 | ext | d40_rl50 |
-| Control current from vdd | <= 200 uA at tt | 110.3 uA | 93.6 uA | 137.2 uA | ext | d40_rl50 |
-| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.015 | 1.015 | 1.017 | ext | d40_rl50 |
+| Control current from vdd | <= 200 uA at tt | 125.3 uA | 107.0 uA | 153.0 uA | ext | d40_rl50 |
+| M = VOUT/VPEAK, D = 0.40, RL = 50 ohm | | 1.016 | 1.017 | 1.017 | ext | d40_rl50 |
 | Rectifier PCE, D = 0.40, RL = 50 ohm | | 94.3% | 93.4% | 94.2% | ext | d40_rl50 |
-| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 95.0% | 94.3% | 94.8% | ext | d32_rl50 |
-| Power factor, D = 0.32, RL = 50 ohm | | 0.974 | 0.972 | 0.976 | ext | d32_rl50 |
+| Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 95.0% | 94.2% | 94.8% | ext | d32_rl50 |
+| Power factor, D = 0.32, RL = 50 ohm | | 0.974 | 0.971 | 0.976 | ext | d32_rl50 |
 | M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | no figure (open) | | | ext | d60_rl150 |
-| Synchronizer lag, worst of both | <= 8 deg | 1.68 deg | 3.09 deg | 2.10 deg | ext | sync |
+| Synchronizer lag, worst of both | <= 8 deg | 1.74 deg | 3.11 deg | 2.15 deg | ext | sync |
 | Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
-| Gate non-overlap, shortest over vout | >= 3 ns | 6.80 ns | 8.77 ns | 5.94 ns | sch | deadtime |
-| Gate non-overlap, longest over vout | <= 15 ns | 9.36 ns | 13.14 ns | 7.74 ns | sch | deadtime |
-| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.40% | 2.72% | 1.09% | model, ext | model |
-| Passive periods after reset | 32 | 32 | no figure (open) | 32 | ext, RTL | startup |
-| M at the end of the start-up run | >= 0.90 | 0.999 | no figure (open) | 1.013 | ext, RTL | startup |
+| Gate non-overlap, shortest over vout | >= 3 ns | 6.99 ns | 9.30 ns | 6.02 ns | sch | deadtime |
+| Gate non-overlap, longest over vout | <= 15 ns | 9.34 ns | 13.24 ns | 7.76 ns | sch | deadtime |
+| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.49% | 2.85% | 1.16% | model, ext | model |
+| Passive periods after reset | 32 | 32 | 32 | 32 | ext, RTL | startup |
+| M at the end of the start-up run | >= 0.90 | 1.015 | 1.017 | 1.017 | ext, RTL | startup |
 | Failed checks of the sequencer's testbench | 0 | 0 | | | RTL, model | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | Worst slack, slow corner, 5% derate | >= 0 ns | 0.863 ns | | | routed | flow |
 | Worst slack, fast corner, 5% derate | >= 0 ns | 0.107 ns | | | routed | flow |
 | Routing, DRC and antenna violations | 0 | 0 | | | routed | flow |
-| Lowest of vrect, ac_p, ac_n against vss, D = 0.40 run | | -0.130 V | -0.434 V | -0.143 V | ext | d40_rl50 |
-| Most negative IL, D = 0.40 run | | -8.4 mA | -7.8 mA | -9.1 mA | ext | d40_rl50 |
-| Largest V2 of the D = 0.40 run | | 2.55 V | 2.05 V | 3.07 V | ext | d40_rl50 |
+| Lowest of vrect, ac_p, ac_n against vss, D = 0.40 run | | -0.125 V | -0.308 V | -0.129 V | ext | d40_rl50 |
+| Most negative IL, D = 0.40 run | | -8.4 mA | -7.9 mA | -9.1 mA | ext | d40_rl50 |
+| Largest V2 of the D = 0.40 run | | 2.55 V | 2.06 V | 3.07 V | ext | d40_rl50 |
 | Power factor, stretch | >= 0.97 at tt | 0.966 (missed) | | | ext | d40_rl50 |
 | PCE at D = 0.32, stretch | >= 85% at tt | 95.0% | | | ext | d32_rl50 |
 
@@ -110,7 +107,7 @@ packages that are missing, and install the Python modules from PyPI where they a
 | Command | What it does |
 |---|---|
 | `make main` | Draws the core and simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner, with the core extracted, and prints its figures (about 15 minutes on a free core: the runs of this revision take about 9 CPU-seconds a simulated microsecond). `make main CORNER=ss_cold` picks another corner. |
-| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this: 36.1 minutes on 8 cores and 230 CPU-minutes in the CI run of commit 6268e7f. |
+| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this: 48.9 minutes on 8 cores and 293 CPU-minutes in the CI run of commit d6173c4. |
 
 Other targets write records that CI does not run:
 
