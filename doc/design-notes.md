@@ -772,8 +772,8 @@ about 8 minutes each under that load, above the plan's 5 CPU-minutes a run.
 cores, against 36.1 minutes and 230 CPU-minutes at 6268e7f. signoff starts the benches in the
 order of the rows, so the start-up runs begin only at about 16.5 minutes, once the D = 0.40 and
 D = 0.32 runs free their cores, and each then takes about 25 minutes: the run is 140 us long and
-needs 216000 to 230000 time points, where the 130 us run had needed 171000 to 185000 before MP
-conducted in passive mode from vout = 0. The steady-state runs take 15 to 16 minutes each
+needs 216000 to 230000 time points, where the 130 us run had needed 171000 to 185000 before the
+changes to MP's drive and MN's driver. The steady-state runs take 15 to 16 minutes each
 (135000 to 145000 points), and the planted faults add 5.5 minutes at the end. Open: the CPU budget
 of the next revision.
 
