@@ -126,13 +126,13 @@ def main():
 
     # Clamp current, each shunt largest in turn, and both at once
     p_shunt, n_shunt = protect.CLAMP_SHUNTS
-    for first, second, when in ((p_shunt, n_shunt, 7e-6), (n_shunt, p_shunt, 7e-6)):
+    for first, second in ((p_shunt, n_shunt), (n_shunt, p_shunt)):
         waves = board(time, [400e-9] * 10, -0.035, 0.5, 5.8e-6)
         waves[first] = shunt_pulse(time, 7e-6, 0.12)
         waves[second] = shunt_pulse(time, 9e-6, 0.08)
         figures, checks = protect.measure("link_loss", waves, 4e-6)
         expect("largest clamp current, %s first" % first.split(".")[3], figures["clamp_max_ma"][0], 120.0, 0.01)
-        expect("time of the largest clamp current", figures["clamp_max_ma"][1], when, 1e-9)
+        expect("time of the largest clamp current", figures["clamp_max_ma"][1], 7e-6, 1e-9)
     waves = board(time, [400e-9] * 10, -0.035, 0.5, 5.8e-6)
     waves[p_shunt] = shunt_pulse(time, 8e-6, 0.06)
     waves[n_shunt] = shunt_pulse(time, 8e-6, 0.06)
