@@ -6,8 +6,9 @@ and the PDK's device models, before any circuit was simulated. Each finding belo
 that was worked through step by step. A second set of cases (rows 12 and 13) came from a later
 reading of the plan, rows 14 to 19 from a review of the first whole-circuit cut, run at every
 corner, rows 20 to 24 from a reading of the plan for the model, the sequencer and the start-up, by
-hand calculation, and rows 25 to 39 from a review of the first complete revision, with its CI run,
-whole-circuit waveforms at each corner and the event runs. The status column says what the runs show
+hand calculation, rows 25 to 39 from a review of the first complete revision, with its CI run,
+whole-circuit waveforms at each corner and the event runs, and row 40 from runs that compared the
+documents with the circuit. The status column says what the runs show
 now; every figure there names the bench and corner that made it.
 
 .. list-table::
@@ -416,3 +417,10 @@ now; every figure there names the bench and corner that made it.
        ss_cold, ff_hot), and MP's substrate charge falls to 0.19 to 1.68 pC a period, but lx
        still rises 0.56 to 0.59 V above the well at vout of 1.2 V and below (pending,
        mp_well_overshoot).
+   * - 40
+     - The duty law, vout's range, the reverse decision and the power-up order were stated beyond
+       the conditions that hold them.
+     - minor
+     - State each with its conditions.
+     - none (documents)
+     - Stated. The mismatch case stays open (pending, reverse_trip_mismatch).

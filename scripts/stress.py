@@ -29,7 +29,8 @@ RATINGS = {
 
 # Rating of the output with lx's overshoot counted
 # MP's gate is pulled to vss while lx can still be above vout, so the higher of vout and lx
-# against vss is held to the 5.5 V gate-source limit of MP and the vout-domain devices.
+# against vss is compared with the 5.5 V gate-source limit of MP and the vout-domain devices.
+# ovp holds only vout, so lx's rise at MN's turn-off can still take this figure past it.
 OUTPUT_RATING = 5.5
 
 # Supplies across the 1.8 V devices on the die, each held to LOW_VOLTAGE
@@ -534,11 +535,14 @@ def markdown(results, command):
                    LOW_VOLTAGE, HIGH_VOLTAGE["gs"], HIGH_VOLTAGE["gd"], HIGH_VOLTAGE["bs"],
                    HIGH_VOLTAGE["bd"]))
     out.append("")
-    out.append("The higher of vout and lx must stay at or below %.1f V against vss, which counts lx's "
-               "overshoot against the gate-source limit of MP and the vout-domain devices. %s must "
-               "each stay at or below %.2f V, because 1.8 V devices sit across them." % (
-                   OUTPUT_RATING, ", ".join("V(%s) - V(%s)" % pair for pair in SUPPLY_PAIRS),
-                   LOW_VOLTAGE))
+    out.append("The higher of vout and lx against vss is compared with %.1f V, the gate-source limit "
+               "of MP and the vout-domain devices, whose gates can be pulled to vss. ovp acts on vout "
+               "alone, with its trip at 5.15 V, and lx rises above vout at each MN turn-off, so "
+               "max(lx, vout) exceeds %.1f V at D = 0.60, RL = 150 ohm. The gate-source voltages of "
+               "those devices are in the tables below. %s must each stay at or below %.2f V, because "
+               "1.8 V devices sit across them." % (
+                   OUTPUT_RATING, OUTPUT_RATING,
+                   ", ".join("V(%s) - V(%s)" % pair for pair in SUPPLY_PAIRS), LOW_VOLTAGE))
     out.append("")
     out.append("You regenerate this file with `make stress`, which runs the benches of "
                "benches/stress/stress.toml at every corner into build/stress and then `%s`. "

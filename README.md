@@ -29,9 +29,10 @@ The power path returns through pgnd (MN, the bridge's low side and its freewheel
 control blocks and the substrate through vss, each on its own bond wire. At every V2 crossing a
 pgnd-referenced comparator switches a freewheel device from vrect to pgnd on while vrect is below
 pgnd, so vrect and the terminals stay near ground. MP turns on only after lx has risen above vout
-and opens near zero current, so it works as a diode in passive mode from vout = 0 and never
-returns charge from CL into the link. Where the link is left unloaded (a reset at full output),
-a shunt clamp on each terminal holds it below about 4.7 V. The start-up sequencer (rtl/sequencer.sv,
+and opens near zero current, so it works as a diode in passive mode from vout = 0. Its
+zero-current decision is not trimmed, so with mismatch some charge can flow back from CL into the
+link. Where the link is left unloaded (a reset at full output), a shunt clamp on each terminal
+holds it below about 4.7 V. The start-up sequencer (rtl/sequencer.sv,
 [doc/sequencer.md](doc/sequencer.md)) holds the rectifier in passive-diode mode for 32
 synchronizer periods after reset and then enables the PWM, through the over-voltage comparator.
 A real-number SystemVerilog model (model/rectifier.sv) gives M(D), PF and efficiency from the
@@ -130,12 +131,12 @@ Other targets write records that CI does not run:
 | ac_p, ac_n | inout | -0.3 to 5.0 V | resonator terminals, V2 = V(ac_p) - V(ac_n) |
 | vrect | output | power | bridge output, to the external L |
 | lx | inout | power | switch node, the other end of L |
-| vout | output | at most 5.5 V with lx's overshoot | output to CL and RL; ovp blanks MN above 5.15 V and releases at 5.06 V |
+| vout | output | at most 5.15 V (ovp trip). lx rises above vout at each MN turn-off, so max(lx, vout) exceeds 5.5 V at D = 0.60, RL = 150 ohm. | output to CL and RL; ovp blanks MN above 5.15 V and releases at 5.06 V |
 | pgnd | ground | | power ground: MN, the bridge's low side and its freewheel, on its own bond wire |
 | vss | ground | | control ground and substrate, on its own bond wire, joined to pgnd on the board only |
-| vdd | supply | 1.62 to 1.98 V | control supply |
-| vdrv | supply | equal to vdd | supply of MN's driver and the freewheel's comparator, decoupled on chip to pgnd (220 pF) so that gate charge stays out of vdd |
-| vd | input | 0 to 0.48 V | duty control, D = vd / vref plus fixed delays |
+| vdd | supply | 1.62 to 1.98 V | control supply. vdd and vdrv must be within their range before the link delivers power to ac_p and ac_n. If the link comes first, vrect and the terminals fall below -0.3 V while vdd is low. |
+| vdrv | supply | equal to vdd | supply of MN's driver and the freewheel's comparator, decoupled on chip to pgnd (220 pF) so that gate charge stays out of vdd. vdd and vdrv must be within their range before the link delivers power to ac_p and ac_n. If the link comes first, vrect and the terminals fall below -0.3 V while vdd is low. |
+| vd | input | 0 to 0.48 V | duty control. D = vd/vref plus fixed delays at tt. A vd low enough that the pulse ends within the 100 ns blanking gives no MN pulse, and the rectifier then runs in passive-diode mode. |
 | vref | input | 0.8 V | ramp full scale |
 | ibias | input | 10 uA into the pin | bias reference |
 | pwm_en | input | 1.8 V logic | 0 selects passive-diode mode, 1 the PWM |

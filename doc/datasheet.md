@@ -15,18 +15,22 @@ pgnd, the control blocks and the substrate through vss, and the two grounds meet
 
 Two phase synchronizers find the crossings, one for each half cycle. Each holds a capacitor at a
 diode-connected threshold while charge accumulates, and a mirrored pair trips when its input rises
-past that threshold. Each edge of ps_p or ps_n sets the PWM latch and starts a ramp of
-VREF per 1 us. MN conducts until the two-stage PWM comparator finds the ramp at vd, so
-D = vd/vref plus about 20 ns of fixed delay at tt (vd = 0.29 V gives D = 0.40). A
-non-overlap generator, a level shifter and tapered drivers turn MN and MP on in turn.
+past that threshold. Each edge of ps_p or ps_n sets the PWM latch and starts the ramp, and MN
+conducts until the two-stage PWM comparator finds the ramp at vd. The ramp's slope, and with it D
+at a given vd, changes with process, supply and temperature. vd = 0.29 V gives D = 0.40 at tt
+only, so set vd at each corner for the D that you need. A non-overlap generator, a level shifter
+and tapered drivers turn MN and MP on in turn.
 
 Near each crossing the bridge's channels run out of gate drive while L still carries current.
 A comparator referenced to pgnd then switches a 4000 um freewheel device from vrect to pgnd fully
 on, so vrect stays within about 0.15 V of ground and no substrate junction conducts, and switches
 it off once the bridge takes the current back. MP's gate and its well are driven from
 max(vout, vdd), so MP is controlled from vout = 0. MP turns on after MN only once lx has risen
-about 0.5 V above vout, and a zero-current comparator opens it within 18 ns of IL's zero, so CL
-never drives charge back into the resonator (reverse bench: at most 6.6 mA of reverse current).
+about 0.5 V above vout, and a zero-current comparator opens it within 18 ns of IL's zero, with at
+most 6.6 mA of reverse current (reverse bench). These figures are for nominal devices. With the
+untrimmed mismatch of the sense pair, the decision can open MP well before IL's zero, or only
+after a reverse current has built up, in passive mode as well, so some charge can flow back from
+CL into the link.
 An over-voltage comparator on vout clears the PWM above 5.15 V and releases it at 5.06 V. A
 shunt clamp on each terminal, referenced to vref, takes current into pgnd above about 4.5 V (1 mA
 at 4.43 to 4.52 V over the corners, clamp bench) and holds V2 below about 4.85 V where the link is
@@ -66,12 +70,12 @@ Note these limits of the present revision, each with its runs in the open items:
 | ac_p, ac_n | inout | -0.3 to 5.0 V | resonator terminals, V2 = V(ac_p) - V(ac_n) |
 | vrect | output | power | bridge output, to the external L |
 | lx | inout | power | switch node, the other end of L |
-| vout | output | at most 5.5 V with lx's overshoot | output to CL and RL |
+| vout | output | at most 5.15 V (ovp trip). lx rises above vout at each MN turn-off, so max(lx, vout) exceeds 5.5 V at D = 0.60, RL = 150 ohm. | output to CL and RL |
 | pgnd | ground | | power ground: MN, the bridge's low side and its freewheel |
 | vss | ground | | control ground and substrate, joined to pgnd on the board only |
-| vdd | supply | 1.62 to 1.98 V | control supply |
-| vdrv | supply | equal to vdd | supply of MN's driver and the freewheel's comparator, decoupled on chip to pgnd |
-| vd | input | 0 to 0.48 V | duty control, D = vd/vref plus fixed delays |
+| vdd | supply | 1.62 to 1.98 V | control supply. vdd and vdrv must be within their range before the link delivers power to ac_p and ac_n. If the link comes first, vrect and the terminals fall below -0.3 V while vdd is low. |
+| vdrv | supply | equal to vdd | supply of MN's driver and the freewheel's comparator, decoupled on chip to pgnd. vdd and vdrv must be within their range before the link delivers power to ac_p and ac_n. If the link comes first, vrect and the terminals fall below -0.3 V while vdd is low. |
+| vd | input | 0 to 0.48 V | duty control. D = vd/vref plus fixed delays at tt. A vd low enough that the pulse ends within the 100 ns blanking gives no MN pulse, and the rectifier then runs in passive-diode mode. |
 | vref | input | 0.8 V | ramp full scale |
 | ibias | input | 10 uA into the pin | bias reference for every block |
 | pwm_en | input | 1.8 V logic | 0 selects passive-diode mode, 1 the PWM; driven by the sequencer |
@@ -96,6 +100,9 @@ The sequencer is a separate digital block with its own pins:
 | Temperature | -20 | 27 | 85 | C |
 | vd | 0 | | 0.48 | V |
 | VOUT | | | 5.15 (ovp trip) | V |
+
+vdd and vdrv must be within their range before the link delivers power to ac_p and ac_n. If the
+link comes first, vrect and the terminals fall below -0.3 V while vdd is low.
 
 ## Board parts
 

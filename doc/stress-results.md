@@ -2,7 +2,7 @@
 
 The stress runs simulate the whole rectifier as the row benches do, with the drawn core from its extraction, and keep the voltage of every MOSFET terminal. The worst absolute voltage of each terminal pair over a run is compared with its rating. A 1.8 V device is held to 1.98 V on every pair. A g5v0d10v5 device is held to the ranges in which the kit's models are valid (SKY130 PDK documentation, Device Details, sections 5.0V/10.5V NMOS FET and 5.0V/10.5V PMOS FET): 5.5 V from gate to source, 11.0 V from gate to drain and from drain to source, 5.5 V from body to source and 11.0 V from body to drain. The source is taken at each instant as the channel terminal at the lower voltage for an NMOS and at the higher for a PMOS, so the gate-drain voltage of an off device may reach its VDS. The body pairs are given only where the body is not tied to a channel terminal. Device names are those of the schematic below the rectifier instance, and the fingers of an extracted device count as one.
 
-The higher of vout and lx must stay at or below 5.5 V against vss, which counts lx's overshoot against the gate-source limit of MP and the vout-domain devices. V(vdd) - V(vss), V(vdd) - V(pgnd), V(vdrv) - V(pgnd) must each stay at or below 1.98 V, because 1.8 V devices sit across them.
+The higher of vout and lx against vss is compared with 5.5 V, the gate-source limit of MP and the vout-domain devices, whose gates can be pulled to vss. ovp acts on vout alone, with its trip at 5.15 V, and lx rises above vout at each MN turn-off, so max(lx, vout) exceeds 5.5 V at D = 0.60, RL = 150 ohm. The gate-source voltages of those devices are in the tables below. V(vdd) - V(vss), V(vdd) - V(pgnd), V(vdrv) - V(pgnd) must each stay at or below 1.98 V, because 1.8 V devices sit across them.
 
 You regenerate this file with `make stress`, which runs the benches of benches/stress/stress.toml at every corner into build/stress and then `python3 scripts/stress.py report --markdown doc/stress-results.md`. Do not edit it by hand.
 
