@@ -30,7 +30,7 @@ def main():
     # Run the transistors at D = 0.40, RL = 50 ohm
     print(f"model: whole circuit at D = 0.40, RL = 50 ohm, {corner}", flush=True)
     source = WHOLE_CIRCUIT.read_text()
-    text = blocks.simulate("d40_rl50", blocks.deck(source, given["header"], given["netlist"]), folder, minutes=25)
+    text = blocks.simulate("d40_rl50", blocks.deck(source, given["header"], given["netlist"]), folder, minutes=60)
     point = blocks.transistor_point(text)
     print(f"model: transistors at duty {point['duty']:.5f}, VPEAK {point['vpeak']:.4f} V, RL {point['rl_ohm']:.2f} ohm, "
           f"VOUT {point['vout_v']:.4f} V, drift {point['drift_pct']:.4f}%", flush=True)

@@ -11,6 +11,13 @@
 * 6 ns step and lands on the set state again, which shows as stray pulses of several hundred ns.
 .options trtol=1
 
+* Solve the linear system with KLU
+* With ngspice's default solver (Sparse 1.3) d40_rl50 at tt took about 22 CPU-seconds a simulated
+* microsecond on a slower 8-core machine, where CI's whole-circuit runs ran past their time-outs.
+* With KLU the same run took 1366 s for its 100 us there, and printed the figures of the CI run of
+* d6173c4 at tt to the digits that the README gives them.
+.options klu
+
 * Set the minimum time step to 1e-14 s
 * Runs have still failed with steps of 1e-20 s with this setting, so it bounds nothing by itself.
 * The section bound in transient.spice bounds each run.
