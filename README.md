@@ -48,7 +48,7 @@ simulated from its capacitance extraction of build/gds/core.gds (written by Magi
 blocks stay schematic, model means the real-number model (model/rectifier.sv), and RTL or routed
 means the sequencer. signoff's own table marks every row of this models configuration "on the
 schematic", whatever netlist a cell was simulated from. The figures come from the CI run of commit
-d6173c4: `.ci/run` on a clean clone with an empty HOME, 8 cores, 48.9 minutes and 293 CPU-minutes
+190bead: `.ci/run` on a clean clone with an empty HOME, 8 cores, 92.7 minutes and 595 CPU-minutes
 (user plus system), which ended SIGNOFF PASS for core and SIGNOFF OPEN for retimedrectifier with 17
 of 18 rows and all three planted faults caught. Each figure is the one that run printed for its
 bench and corner.
@@ -64,11 +64,11 @@ bench and corner.
 | Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 95.0% | 94.2% | 94.8% | ext | d32_rl50 |
 | Power factor, D = 0.32, RL = 50 ohm | | 0.974 | 0.971 | 0.976 | ext | d32_rl50 |
 | M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | no figure (open) | | | ext | d60_rl150 |
-| Synchronizer lag, worst of both | <= 8 deg | 1.74 deg | 3.11 deg | 2.15 deg | ext | sync |
+| Synchronizer lag, worst of both | <= 8 deg | 1.74 deg | 3.10 deg | 2.15 deg | ext | sync |
 | Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
 | Gate non-overlap, shortest over vout | >= 3 ns | 6.99 ns | 9.30 ns | 6.02 ns | sch | deadtime |
 | Gate non-overlap, longest over vout | <= 15 ns | 9.34 ns | 13.24 ns | 7.76 ns | sch | deadtime |
-| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.49% | 2.85% | 1.16% | model, ext | model |
+| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.49% | 2.85% | 1.15% | model, ext | model |
 | Passive periods after reset | 32 | 32 | 32 | 32 | ext, RTL | startup |
 | M at the end of the start-up run | >= 0.90 | 1.015 | 1.017 | 1.017 | ext, RTL | startup |
 | Failed checks of the sequencer's testbench | 0 | 0 | | | RTL, model | logic |
@@ -107,8 +107,8 @@ packages that are missing, and install the Python modules from PyPI where they a
 
 | Command | What it does |
 |---|---|
-| `make main` | Draws the core and simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner, with the core extracted, and prints its figures (about 15 minutes on a free core: the runs of this revision take about 9 CPU-seconds a simulated microsecond). `make main CORNER=ss_cold` picks another corner. |
-| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this: 48.9 minutes on 8 cores and 293 CPU-minutes in the CI run of commit d6173c4. |
+| `make main` | Draws the core and simulates the whole rectifier at D = 0.40, RL = 50 ohm at the typical corner, with the core extracted, and prints its figures (about 23 minutes on a free core: d40_rl50 at tt took 1366 s, 14 CPU-seconds a simulated microsecond, in a run of this revision). `make main CORNER=ss_cold` picks another corner. |
+| `make test` | Runs the measure tests, draws the core, then `signoff run` on every configuration in signoff/, and prints the open items. CI runs exactly this: 92.7 minutes on 8 cores and 595 CPU-minutes in the CI run of commit 190bead, four times the 150 CPU-minute budget (design review row 33). |
 
 Other targets write records that CI does not run:
 

@@ -117,8 +117,8 @@ The IP needs these parts outside the die. The testbenches model them in benches/
 
 ## Results
 
-The figures come from the CI run of commit d6173c4: `.ci/run` on a clean clone with an empty HOME, 8
-cores, 48.9 minutes and 293 CPU-minutes (user plus system), which ended SIGNOFF PASS for core and
+The figures come from the CI run of commit 190bead: `.ci/run` on a clean clone with an empty HOME, 8
+cores, 92.7 minutes and 595 CPU-minutes (user plus system), which ended SIGNOFF PASS for core and
 SIGNOFF OPEN for retimedrectifier with 17 of 18 rows and all three planted faults caught. Each
 figure is the one that run printed for its bench and corner. The rows' limits are the
 specification's. The Source column says where a figure comes from: sch means the blocks'
@@ -138,11 +138,11 @@ the sequencer. You can run any bench alone with `signoff sim signoff/retimedrect
 | Rectifier PCE, D = 0.32, RL = 50 ohm | >= 75% | 95.0% | 94.2% | 94.8% | ext | d32_rl50 |
 | Power factor, D = 0.32, RL = 50 ohm | | 0.974 | 0.971 | 0.976 | ext | d32_rl50 |
 | M(0.6), RL = 150 ohm, VPEAK = 2.5 V | >= 1.4 at tt | no figure (open) | | | ext | d60_rl150 |
-| Synchronizer lag, worst of both | <= 8 deg | 1.74 deg | 3.11 deg | 2.15 deg | ext | sync |
+| Synchronizer lag, worst of both | <= 8 deg | 1.74 deg | 3.10 deg | 2.15 deg | ext | sync |
 | Trip difference, sigma of 30 samples | <= 20 mV | 2.91 mV | | | ext | trip |
 | Gate non-overlap, shortest over vout | >= 3 ns | 6.99 ns | 9.30 ns | 6.02 ns | sch | deadtime |
 | Gate non-overlap, longest over vout | <= 15 ns | 9.34 ns | 13.24 ns | 7.76 ns | sch | deadtime |
-| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.49% | 2.85% | 1.16% | model, ext | model |
+| Model VOUT against the transistors, D = 0.40 | <= 3% | 1.49% | 2.85% | 1.15% | model, ext | model |
 | Passive periods after reset | 32 | 32 | 32 | 32 | ext, RTL | startup |
 | M at the end of the start-up run | >= 0.90 | 1.015 | 1.017 | 1.017 | ext, RTL | startup |
 | Failed checks of the sequencer's testbench | 0 | 0 | | | RTL, model | logic |
@@ -156,10 +156,10 @@ the sequencer. You can run any bench alone with `signoff sim signoff/retimedrect
 | Power factor, stretch | >= 0.97 at tt | 0.966 (missed) | | | ext | d40_rl50 |
 | PCE at D = 0.32, stretch | >= 85% at tt | 95.0% | | | ext | d32_rl50 |
 
-The start-up bench at ss_cold and the D = 0.60 run at tt print no figure (see the README and the
-open items). The sequencer's figures come from its RTL in Icarus and from the flow's routed
-layout, timed by OpenSTA with the flow's extracted parasitics. The largest V2 of any row run is
-4.30 V, in passive mode in the start-up run at ff_hot.
+The D = 0.60 run at tt prints no figure (see the README and the open items). The sequencer's figures
+come from its RTL in Icarus and from the flow's routed layout, timed by OpenSTA with the flow's
+extracted parasitics. The largest V2 of any row run is 4.36 V, in the start-up run at ff_hot (the
+run prints no time for it).
 
 ## Curves
 

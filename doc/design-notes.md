@@ -777,6 +777,18 @@ changes to MP's drive and MN's driver. The steady-state runs take 15 to 16 minut
 (135000 to 145000 points), and the planted faults add 5.5 minutes at the end. Open: the CPU budget
 of the next revision.
 
+**Whole-circuit runs ran past their time-outs on a slower machine.** In the CI run of 291527c
+every whole-circuit run reached its minutes key with no figure: d40_rl50 at tt had reached 66 of
+100 us at 30 minutes and the start-up run 74 of 140 us at 40. The circuit was that of d6173c4,
+whose CI run had passed, but d40_rl50 at tt alone took about 22 CPU-seconds a simulated
+microsecond on that machine against 9 before. Fix: the whole-circuit testbench solves with KLU
+(`.options klu` in benches/board/whole.spice), and d40_rl50 at tt then took 1366 s for its 100 us
+with the same figures to the README's digits. The minutes keys were raised to about twice the run
+times expected among eight runs (60 for the 100 us runs, 30 for sync, 90 for the start-up run and
+the model bench), and the model's own bound on its whole-circuit run to 60 minutes. The CI run of
+190bead then took 92.7 minutes and 595 CPU-minutes on 8 cores: among eight runs the 100 us runs
+took 31 to 36 minutes and the start-up runs 45 to 48, ending last. Open: the CPU budget.
+
 ## Sequencer, flow and start-up
 
 **A ps_p already high at reset release counted as an edge.** The first cut reset its ps_p
