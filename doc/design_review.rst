@@ -355,7 +355,7 @@ now; every figure there names the bench and corner that made it.
      - At most 5 CPU-minutes a whole-circuit run and CI within its budget.
      - .ci/run time
      - Open. The CI run of commit d6173c4 took 48.9 minutes and 293 CPU-minutes on 8 cores. On a
-       slower machine the runs passed their time-outs; with KLU and longer minutes keys the CI run
+       slower machine the runs ran past their time-outs; with KLU and longer minutes keys the CI run
        of 190bead took 92.7 minutes and 595 CPU-minutes on 8 cores, the start-up runs of 140 us
        ending last.
    * - 34
